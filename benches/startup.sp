@@ -11,9 +11,42 @@ ILOAD vout 0 {iload_startup}
 .meas tran bench_vref param='vref'
 .meas tran bench_treset param='treset'
 .save v(vout) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-.tran 0.1n 22u
++ v(refh_source) v(refl_source) v(vdd_source)
+.tran 0.5n 22u
 .control
+
+* The record stops early once VOUT has stayed inside the window with the code
+* unchanged for the last 2 us (100 cycles), checked every 4 us from 8 us on,
+* because the whole 22 us costs about 40 CPU minutes.
+let tnext = 8u
+stop when time > $&tnext
 run
+let done = 0
+while done = 0
+  let tnow = time[length(time) - 1] - 1n
+  let tfrom = tnow - 2u
+  let code = v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4) + 32 * v(code5) + 64 * v(code6)
+  meas tran held_vmax max v(vout) from=$&tfrom to=$&tnow
+  meas tran held_vmin min v(vout) from=$&tfrom to=$&tnow
+  meas tran held_cmax max code from=$&tfrom to=$&tnow
+  meas tran held_cmin min code from=$&tfrom to=$&tnow
+  meas tran held_high find v(refh_source) at=$&tnow
+  meas tran held_low find v(refl_source) at=$&tnow
+  meas tran held_vdd find v(vdd_source) at=$&tnow
+  if held_vmax < held_high & held_vmin > held_low & held_cmax - held_cmin < 0.5 * held_vdd
+    let done = 1
+  else
+    let tnext = tnext + 4u
+    delete all
+    if tnext < 22u
+      stop when time > $&tnext
+    else
+      let done = 1
+    end
+    resume
+  end
+end
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -13,7 +13,7 @@ ILOAD vout 0 pwl(0 {ilight} {tstep} {ilight} {tstep + 100n} {iheavy})
 .meas tran bench_vref param='vref'
 .meas tran bench_tstep param='tstep'
 .save v(vout) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-.tran 0.1n 10u
+.tran 0.5n 10u
 .control
 run
 set wr_singlescale

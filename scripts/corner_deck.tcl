@@ -38,6 +38,20 @@ puts ".lib $models/cornerDIO.lib dio_[dict get $c mos]"
 puts ".temp [dict get $c temp]"
 puts ".param vdd=[dict get $c vdd] vin=[dict get $c vin]"
 puts ".option method=gear reltol=1e-4"
-foreach line [lrange $lines 1 end] {
-    puts [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $line]
+# Project files are inlined so that $ROOT also reaches the lines inside them
+# (the counter's d_cosim library path is one).
+proc emit {lines root} {
+    foreach line $lines {
+        set line [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $line]
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [string first $root $path] == 0} {
+            set in [open $path]
+            set text [read $in]
+            close $in
+            puts "* $path"
+            emit [split $text \n] $root
+        } else {
+            puts $line
+        }
+    }
 }
+emit [lrange $lines 1 end] $root

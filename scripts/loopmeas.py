@@ -48,8 +48,11 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice repeats a time point at some breakpoints; the later row stands
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -176,8 +179,17 @@ def regulation(table, settings, counter_ua):
     supply = ivin + ivdd + counter_ua * 1e-6
     delivered = iload + drift
 
+    # where the held code would leave VOUT: the mean plus the drift over the
+    # output time constant C/G of that code
+    conductance = codes[-1] * 4 * setting(settings, "co") / (stop - start) * HOLD_CYCLES
+    if conductance <= 0:
+        raise MeasureError("code 0 is held, so the output has no equilibrium")
+    slope = (sample(time, vout, stop) - sample(time, vout, start)) / (stop - start)
+    equilibrium = mean_over(time, vout, start, stop) + cload / conductance * slope
+
     return {
         "error_mv": 1e3 * float(np.max(np.abs(vout[keep] - vref))),
+        "equilibrium_mv": 1e3 * abs(equilibrium - vref),
         "code_span": int(codes.max() - codes.min()),
         "ripple_mv": 1e3 * float(vout[keep].max() - vout[keep].min()),
         "eff_pct": 100.0 * delivered / supply,

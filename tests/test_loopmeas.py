@@ -54,7 +54,7 @@ def regulation_table(vout, code=constant(37), ivin=-1.0e-3, ivdd=-0.05e-3, cken=
     })
 
 
-REGULATION = {"vdd": VDD, "vref": VREF, "iload": 1e-3, "cload": 5e-9}
+REGULATION = {"vdd": VDD, "vref": VREF, "iload": 1e-3, "cload": 5e-9, "co": 0.25e-12}
 
 
 def ripple(offset, peak_to_peak):
@@ -226,3 +226,14 @@ def test_approach_reports_the_hold_and_its_start():
     assert figures["code_span"] == 0
     assert figures["error_mv"] == pytest.approx(5.0, abs=0.01)
     assert figures["settle_us"] == pytest.approx(3.01 - 0.1, abs=0.02)
+
+
+def test_equilibrium_projects_the_drift():
+    # code 37 gives G = 37 * 50 uS = 1.85 mS and C/G = 2.7 us; a rise of
+    # 1 mV/us from a mean of VREF + 2 mV settles 2.7 mV higher, at VREF + 4.7 mV
+    rising = lambda time: VREF + 0.002 + 1e3 * (time - 3.49e-6)
+    figures = loopmeas.regulation(regulation_table(rising), REGULATION, counter_ua=0.0)
+    assert figures["equilibrium_mv"] == pytest.approx(2.0 + 5e-9 / 1.85e-3 * 1e3 * 1e3, abs=0.05)
+    falling = lambda time: VREF - 0.002 - 1e3 * (time - 3.49e-6)
+    figures = loopmeas.regulation(regulation_table(falling), REGULATION, counter_ua=0.0)
+    assert figures["equilibrium_mv"] == pytest.approx(2.0 + 5e-9 / 1.85e-3 * 1e3 * 1e3, abs=0.05)

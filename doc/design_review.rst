@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by working concrete cases
+through it (headroom, range, stability and start-up at the worst corner, the
+logic's sequences and the CPU time of the longest run). A second review of the
+plan, again by reading only, added DR-8 and DR-9. Each row below gives the
+failing case, its severity, what was changed and what now covers it. Figures
+name their run and source, and "sim" means ``signoff sim signoff/gaubrel.toml``
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 34 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - Slow corner, VIN 0.7 V, 1 mA. A VOUT switch sized from its 20 mV
+       resistance sits at threshold under 0.5 V of body bias and moves 30 to
+       83% of the charge, so the code sticks at 127 and VOUT sags.
+     - high
+     - Switches sized from a large-signal one-unit bench with the full flip in
+       the real on-time. The VOUT NMOS sits in an isolated p-well (the kit's
+       isolbox) tied to VOUT, so it has no body bias: 4 um NMOS and 2 um PMOS
+       per switch. Transfer at slow, VOUT 0.48 V, is 1.008 (settled fraction
+       0.955), and 0.952 (0.890) at the crossing ss with MIM wcs.
+     - ``make array-transfer`` (results/unit_transfer.txt, six corners and
+       crossings, schematic); the function, error and efficiency rows at the
+       slow corner in the sign-off run.
+   * - DR-2
+     - CODE = N - K at N = 0 wraps to 127 at 0.2 mA, and N + K wraps past 127
+       at 1 mA with VIN 0.7 V.
+     - high
+     - CODE is clamped to 0..127 in the RTL and in the study's counter model.
+     - tests/test_counter.py drives N = 0 with ABOVE and N = 85 and 127 with
+       BELOW. On an unclamped copy of the RTL these tests and the random
+       comparison fail (4 of 11). The start-up row passes through N above 85.
+   * - DR-3
+     - At light load N winds to 0 long before VOUT arrives, because VOUT can
+       only fall at I/C, so the judged cycles show a code span or a false hold.
+     - high
+     - The downward count is rate-limited. A fixed one per 16 ABOVE cycles
+       failed the 0.8 to 0.2 mA step and start-up in the difference-equation
+       study, so the interval is 8, 4, 2 and 1 cycles for N below 16, 32, 48
+       and above, restarting with each excursion. The regulation bench starts
+       from the technique's own equilibrium code with VOUT at VREF.
+     - Hold and ripple rows at every corner; ``make study``
+       (results/loop_study.txt, model); tests/test_loop_gates.py gates the
+       30 us approach from both sides at each corner's parameters (model);
+       ``make approach`` records the 30 us approach on transistors
+       (results/approach_tt.txt).
+   * - DR-4
+     - The d_cosim counter draws nothing in ngspice, so the quiescent and
+       efficiency rows would miss its 15 to 30 uA.
+     - high
+     - Only the two flag samplers are clocked every cycle. The code register
+       sits behind a latch-based clock gate (the kit's sg13g2_lgcp_1 after
+       synthesis). The regulation bench adds the counter's current from its
+       simulated clock enable and the kit Liberty energies of its synthesised
+       cells into iq_ua and eff_pct, and prints it as counter_ua (4.78 uA at
+       tt, sim regulation, model of the logic).
+     - counter_ua in every regulation run; tests/test_counter_power.py and
+       tests/test_loopmeas.py (known activity, garbled Liberty).
+   * - DR-5
+     - VIN 0.7 V, 1 mA. PMOS gate drive and ground-referenced pre-drivers
+       cost 1.4 to 2.6 uA per unit, which leaves 81 to 84% efficiency.
+     - medium
+     - The NMOS gate chain runs between VDD and VOUT and the PMOS gates swing
+       0 to VIN (the plates overshoot VIN by at most 110 mV, far below a PMOS
+       threshold). The loss is 0.77 uA per enabled unit at weight 64 (over
+       the 0.6 uA budget, listed as pending), yet efficiency at tt, VIN 0.7 V,
+       1 mA is 91.9% (sim regulation at tt, schematic).
+     - Efficiency row at every corner; ``make array-current``
+       (results/unit_current.txt).
+   * - DR-6
+     - Fast corner, VIN 0.8 V, 0.2 mA. Gate charge and plate parasitics grow
+       the code step to 30 to 37 mV, so with the comparator offsets some
+       parts have no code inside the window.
+     - medium
+     - The step is budgeted with the whole unit current. With the isolated
+       well the unit delivers 18.09 uA at the fast corner and the step is
+       28.4 mV (deck unit_current, schematic). The comparator offset is
+       1.43 mV sigma at tt and 2.33 mV at fast (30 seeds, schematic), over
+       the 1.2 mV budget and listed as pending.
+     - ``make array-current``; ``make comparator-mc``
+       (results/comparator.txt). The fast-corner yield run comes with the
+       corners and is pending.
+   * - DR-7
+     - One whole sign-off run with about 460 PSP instances takes 3.6 to 4.7
+       CPU hours.
+     - medium
+     - The loop has 384 PSP instances: segments and drivers use m on the kit
+       devices, the clock gates share one inverse clock (10 devices each),
+       and the loop benches run at the simulator's default relative
+       tolerance. The records stay at 4, 10 and 22 us.
+     - CPU per simulated microsecond and the wall time of the sign-off run
+       are stated in the README.
+   * - DR-8
+     - Fast corner, 0.2 mA. With body-biased VOUT switches the slow corner
+       needs 15 to 30 um, and that gate charge makes a code step of 35 to
+       46 mV, so no width meets both limits and the loop limit-cycles at
+       loads such as 0.213 mA.
+     - high
+     - With these drivers a 8 um body-biased switch does meet both (30.2 mV
+       step, 0.95 settled at slow), but with only 1.8 mV of margin. The
+       isolated well gives 28.4 mV with a 4 um switch. A sweep of the load
+       from 0.20 to 0.25 mA in 1 uA steps on the difference-equation model
+       with the measured unit current finds a code inside the window at
+       every load and no hunting.
+     - ``make array-current`` (body at VSS and at VOUT, several widths);
+       tests/test_loop_gates.py (fine load sweep at the fast corner, model).
+   * - DR-9
+     - Fast corner, 0.2 mA, a code whose settled VOUT lies outside the window.
+       The output pole is 5 to 8 us, so at 4 us VOUT has not yet left the
+       window and the regulation rows pass with a dead counter.
+     - high
+     - The regulation bench also prints the held code's own equilibrium,
+       VOUT plus the drift over C/G, and the project's row "equilibrium"
+       holds it inside the window at every regulation point. The light-load
+       approach from both sides is gated on the model in CI and recorded on
+       transistors.
+     - Row equilibrium in signoff/gaubrel.toml; tests/test_loop_gates.py;
+       ``make approach``.
