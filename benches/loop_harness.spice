@@ -34,11 +34,6 @@ RP4 p4_source p4 1k
 RP5 p5_source p5 1k
 RP6 p6_source p6 1k
 
-* the corner's unit capacitance (pF) and the load capacitor (nF), for the
-* checks in the benches' control sections
-VCOPROBE co_probe 0 {0.25 * cap_carea / 1.5f}
-VCLPROBE cload_probe 0 {cload / 1n}
-
 * off-chip capacitor with its ESR, the load sink is in each bench
 CLOAD vout esr {cload}
 RESR esr 0 10m

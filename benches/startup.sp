@@ -25,15 +25,16 @@ let done = 0
 while done = 0
   let tnow = time[length(time) - 1] - 1n
   let tfrom = tnow - 2u
-  let code = v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4) + 32 * v(code5) + 64 * v(code6)
+  let half = v(vdd_source) / 2
+  let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half)
+  let code = code + 16 * (v(code4) gt half) + 32 * (v(code5) gt half) + 64 * (v(code6) gt half)
   meas tran held_vmax max v(vout) from=$&tfrom to=$&tnow
   meas tran held_vmin min v(vout) from=$&tfrom to=$&tnow
   meas tran held_cmax max code from=$&tfrom to=$&tnow
   meas tran held_cmin min code from=$&tfrom to=$&tnow
   meas tran held_high find v(refh_source) at=$&tnow
   meas tran held_low find v(refl_source) at=$&tnow
-  meas tran held_vdd find v(vdd_source) at=$&tnow
-  if held_vmax < held_high & held_vmin > held_low & held_cmax - held_cmin < 0.5 * held_vdd
+  if held_vmax < held_high & held_vmin > held_low & held_cmax - held_cmin < 0.5
     let done = 1
   else
     let tnext = tnext + 4u

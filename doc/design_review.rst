@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by working concrete cases
+Before any circuit work the plan was checked by working concrete cases
 through it (headroom, range, stability and start-up at the worst corner, the
 logic's sequences and the CPU time of the longest run). A second review of the
 plan, again by reading only, added DR-8 and DR-9. Each row below gives the
@@ -120,8 +120,15 @@ on the schematic.
      - high
      - The regulation bench also prints the held code's own equilibrium,
        VOUT plus the drift over C/G, and the project's row "equilibrium"
-       holds it inside the window at every regulation point. The light-load
+       holds it inside the window at every regulation point. The row fails
+       at 0.2 mA (21.9 mV at tt with VIN 0.7 V, 24.7 mV at fast): the unit
+       delivers 3 to 10% more than 4·Co·(VIN - VOUT)/T, so the equilibrium
+       code of the technique's equation settles just above the window, and
+       the 4 us record ends before VOUT leaves the window and the loop acts.
+       A record that runs on until the equilibrium is inside the window
+       needs 16 us or more at 0.2 mA, which the sign-off run cannot afford
+       over 16 light-load runs, so the row stays pending. The light-load
        approach from both sides is gated on the model in CI and recorded on
-       transistors.
+       transistors, where it settles from both sides (results/approach_tt.txt).
      - Row equilibrium in signoff/gaubrel.toml; tests/test_loop_gates.py;
        ``make approach``.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Prints a block bench with its corner header: corner_deck.tcl CORNER DECK
+# Prints a block bench with its corner header: corner_deck.tcl CORNER DECK ?NAME=VALUE ...?
 
 set corners {
     tt        {mos tt cap typ res typ temp 27 vdd 1.2  vin 0.75}
@@ -10,11 +10,17 @@ set corners {
     ff_capbcs      {mos ff cap bcs res bcs temp 70 vdd 1.32 vin 0.8}
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: corner_deck.tcl CORNER DECK"
+if {[llength $argv] < 2} {
+    puts stderr "usage: corner_deck.tcl CORNER DECK ?NAME=VALUE ...?"
     exit 2
 }
-lassign $argv name deck
+set extra [lassign $argv name deck]
+foreach setting $extra {
+    if {![regexp {^[a-z_][a-z0-9_]*=[-+0-9.eE]+[a-z]*$} $setting]} {
+        puts stderr "corner_deck: '$setting' is not NAME=NUMBER"
+        exit 2
+    }
+}
 if {![dict exists $corners $name]} {
     puts stderr "corner_deck: unknown corner '$name' (known: [dict keys $corners])"
     exit 2
@@ -36,7 +42,7 @@ puts ".lib $models/cornerCAP.lib cap_[dict get $c cap]"
 puts ".lib $models/cornerRES.lib res_[dict get $c res]"
 puts ".lib $models/cornerDIO.lib dio_[dict get $c mos]"
 puts ".temp [dict get $c temp]"
-puts ".param vdd=[dict get $c vdd] vin=[dict get $c vin]"
+puts ".param vdd=[dict get $c vdd] vin=[dict get $c vin] [join $extra]"
 puts ".option method=gear reltol=1e-4"
 # Project files are inlined so that $ROOT also reaches the lines inside them
 # (the counter's d_cosim library path is one).

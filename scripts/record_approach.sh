@@ -5,20 +5,25 @@ corner=$1
 out=$2
 root=$(cd "$(dirname "$0")/.." && pwd)
 
-for side in above below; do
-    ( start=$(date +%s)
-      "$root/scripts/run_block.sh" "approach_$side" "$corner" > /dev/null
-      echo $? > "$root/build/blocks/approach_$side/$corner.status"
-      echo $(( $(date +%s) - start )) > "$root/build/blocks/approach_$side/$corner.seconds" ) &
-done
+run() {
+    local side=$1 number=$2
+    local dir=$root/build/blocks/approach/$corner-$side
+    local start=$(date +%s)
+    "$root/scripts/run_block.sh" approach "$corner" "$dir" "side=$number" > /dev/null
+    echo $? > "$dir.status"
+    echo $(( $(date +%s) - start )) > "$dir.seconds"
+}
+mkdir -p "$root/build/blocks/approach"
+run above 1 &
+run below -1 &
 wait
 
 status=0
 {
-    echo "# Written by scripts/record_approach.sh from benches/blocks/approach_*.sp"
+    echo "# Written by scripts/record_approach.sh from benches/blocks/approach.sp"
     echo "# (schematic, ngspice, corner $corner), figures by scripts/loopmeas.py approach."
     for side in above below; do
-        dir=$root/build/blocks/approach_$side/$corner
+        dir=$root/build/blocks/approach/$corner-$side
         if [ "$(cat "$dir.status" 2>/dev/null)" != 0 ]; then
             echo "$side FAILED: ngspice, see $dir/run.log"
             status=1

@@ -1,6 +1,6 @@
 clock gate: enable timing, glitch-free gating and supply current
 .include $ROOT/circuits/clock_gate.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 VDD vdd 0 {vdd}
 VSUP vdd vddg 0

@@ -1,5 +1,5 @@
 window comparator: decision time, supply current and REF kick
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/window_comparator.spice
 
 * supplies from 0.5 Ohm, one each for the comparator, the clock buffer and the loads

@@ -1,5 +1,5 @@
 window comparator: threshold shift from the REF kick
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/window_comparator.spice
 
 VDD vddsrc 0 {vdd}

@@ -1,5 +1,5 @@
 window comparator: input offset by slow ramp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/window_comparator.spice
 
 VDD vddsrc 0 {vdd}

@@ -1,4 +1,4 @@
-Gaubrel light-load approach to 0.2 mA from below the window
+Gaubrel light-load approach to 0.2 mA from one side of the window
 .include $ROOT/circuits/gaubrel.spice
 .include $ROOT/circuits/sc_array.spice
 .include $ROOT/circuits/nol_gen.spice
@@ -6,12 +6,13 @@ Gaubrel light-load approach to 0.2 mA from below the window
 .include $ROOT/circuits/clock_gate.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* starts 25% below the equilibrium code with VOUT 40 mV low
+* starts 25% above (side = 1) or below (side = -1) the equilibrium code with
+* VOUT 40 mV off on the same side, side given by the runner
 .param vref=0.5 cload=5n treset=100n iload=0.2m
-.param preset = {min(127, floor(0.75 * iload * 20n / (4 * 0.25p * cap_carea / 1.5f * (vin - vref)) + 0.5))}
+.param preset = {min(127, floor((1 + 0.25 * side) * iload * 20n / (4 * 0.25p * cap_carea / 1.5f * (vin - vref)) + 0.5))}
 .include $ROOT/benches/loop_harness.spice
 ILOAD vout 0 {iload}
-.ic v(vout)={vref - 0.04}
+.ic v(vout)={vref + 0.04 * side}
 
 .meas tran bench_vdd param='vdd'
 .meas tran bench_vref param='vref'

@@ -35,7 +35,7 @@ VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the load over 0.2 a
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| Start-up to a held code at 1 mA (settle_us) | ≤ 20 µs | 6.17 µs | see below | see below | schematic, sim startup |
+| Start-up to a held code at 1 mA (settle_us) | ≤ 20 µs | 6.17 µs | see below | 4.59 µs | schematic, sim startup |
 | Error over the held cycles (error_mv) | ≤ 30 mV | 17.9 mV | 5.9 mV | 19.8 mV | schematic, sim regulation |
 | Code span over 50 held cycles (code_span) | 0 | 0 | 0 | 0 | schematic, sim regulation |
 | Ripple, peak to peak (ripple_mv) | ≤ 5 mV | 2.42 mV | 0.87 mV | 2.49 mV | schematic, sim regulation |
@@ -43,9 +43,9 @@ VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the load over 0.2 a
 | Quiescent current at 0.2 mA, VIN 0.8 V (iq_ua) | ≤ 80 µA (stretch 40) | 37.6 µA | | | schematic, sim regulation |
 | Counter current, included above (counter_ua) | | 4.78 µA | 4.30 µA | 5.25 µA | model of the logic, sim regulation |
 | Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 21.9 mV | 10.4 mV | 24.7 mV | schematic, sim regulation |
-| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 37.9 mV | 43.6 mV | see below | schematic, sim step |
-| Back in the window (recovery_us) | ≤ 3 µs | 1.04 µs | 1.29 µs | see below | schematic, sim step |
-| Settled after the step (settle_us) | ≤ 8 µs | 1.09 µs | 2.23 µs | see below | schematic, sim step |
+| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 37.9 mV | 43.6 mV | 35.8 mV | schematic, sim step |
+| Back in the window (recovery_us) | ≤ 3 µs | 1.04 µs | 1.29 µs | 0.90 µs | schematic, sim step |
+| Settled after the step (settle_us) | ≤ 8 µs | 1.09 µs | 2.23 µs | 0.93 µs | schematic, sim step |
 
 The model's agreement, the counter's own bench and its flow are not built yet, and
 neither is the layout. These and every other open item stand in `signoff/pending`,
