@@ -3,18 +3,18 @@
 
 * enable latch, transparent while CLK is low
 XPTG EN CLK latch VDD sg13_lv_pmos w=0.5u l=0.13u     $ pass gate, the enable settles 8 ns before the edge
-XNTG EN CLKB latch VSS sg13_lv_nmos w=0.3u l=0.13u
-XPI latchb latch VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XNI latchb latch VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNTG EN CLKB latch VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum, the PMOS passes the high level
+XPI latchb latch VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ drives the keeper and two gate inputs
+XNI latchb latch VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum
 
 * The keeper is always on and long, so the pass gate overwrites it
 * while CLK is low and it holds the latch through the high phase.
-XPK latch latchb VDD VDD sg13_lv_pmos w=0.3u l=1u
-XNK latch latchb VSS VSS sg13_lv_nmos w=0.3u l=1u
+XPK latch latchb VDD VDD sg13_lv_pmos w=0.3u l=1u  $ 1 um long, a tenth of the pass gate
+XNK latch latchb VSS VSS sg13_lv_nmos w=0.3u l=1u  $ as the PMOS keeper
 
 * GCLK = CLK and latch
 XPN1 norm CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u     $ series pair, rise matches the fall
-XPN2 GCLK latchb norm VDD sg13_lv_pmos w=1.2u l=0.13u
+XPN2 GCLK latchb norm VDD sg13_lv_pmos w=1.2u l=0.13u  $ as XPN1
 XNN1 GCLK CLKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u      $ drives the phase generator input, about 5 fF
-XNN2 GCLK latchb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNN2 GCLK latchb VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ as XNN1
 .ends clock_gate

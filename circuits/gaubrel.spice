@@ -15,9 +15,9 @@ XCMPL VOUT VREFL clk inside_low below VDD VSS window_comparator
 XWSENSE VOUT VSS cparasitic c=20f             $ sense line from the array edge to both comparators
 
 * counter inputs, kit cells ahead of the bridges
-XBCK clk_cnt clk VDD VSS sg13g2_buf_1
-XBAB above_cnt above VDD VSS sg13g2_buf_1
-XBBE below_cnt below VDD VSS sg13g2_buf_1
+XBCK clk_cnt clk VDD VSS sg13g2_buf_1  $ smallest buffer, it only feeds the bridge
+XBAB above_cnt above VDD VSS sg13g2_buf_1  $ one flip-flop input of load on the latch
+XBBE below_cnt below VDD VSS sg13g2_buf_1  $ as XBAB
 
 * counter, simulated by Verilator through d_cosim, vectors most significant bit first
 AIN [PRESET6 PRESET5 PRESET4 PRESET3 PRESET2 PRESET1 PRESET0 below_cnt above_cnt RESET_N clk_cnt]
@@ -28,13 +28,13 @@ AOUT [d_cken ~d_c6 ~d_c5 ~d_c4 ~d_c3 ~d_c2 ~d_c1 ~d_c0]
 + [cken code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0] gaubrel_to_analog
 
 * counter outputs: the code pins and the clock gate enables
-XIC0 CODE0 code_n0 VDD VSS sg13g2_inv_1
-XIC1 CODE1 code_n1 VDD VSS sg13g2_inv_1
-XIC2 CODE2 code_n2 VDD VSS sg13g2_inv_1
-XIC3 CODE3 code_n3 VDD VSS sg13g2_inv_1
-XIC4 CODE4 code_n4 VDD VSS sg13g2_inv_1
-XIC5 CODE5 code_n5 VDD VSS sg13g2_inv_1
-XIC6 CODE6 code_n6 VDD VSS sg13g2_inv_1
+XIC0 CODE0 code_n0 VDD VSS sg13g2_inv_1  $ a clock gate and the pin, about 15 fF
+XIC1 CODE1 code_n1 VDD VSS sg13g2_inv_1  $ as XIC0
+XIC2 CODE2 code_n2 VDD VSS sg13g2_inv_1  $ as XIC0
+XIC3 CODE3 code_n3 VDD VSS sg13g2_inv_1  $ as XIC0
+XIC4 CODE4 code_n4 VDD VSS sg13g2_inv_1  $ as XIC0
+XIC5 CODE5 code_n5 VDD VSS sg13g2_inv_1  $ as XIC0
+XIC6 CODE6 code_n6 VDD VSS sg13g2_inv_1  $ as XIC0
 
 * segment clock gates
 XCG0 clk clkb CODE0 gclk0 VDD VSS clock_gate

@@ -12,8 +12,8 @@ XC top bottom cap_cmim w=12.91u l=12.91u m={weight}  $ 0.25 pF at 1.5 fF/um2
 * switches
 XPA top PA VIN VIN sg13_lv_pmos w={wp} l=0.13u ng={fingers_p} m={weight}         $ 90% transfer at ss, 0 C
 XNA bottom NA VOUT PWELL sg13_lv_nmos w={wn} l=0.13u ng={fingers_n} m={weight}   $ 90% transfer at ss, 0 C, VOUT 0.48 V
-XPB bottom PB VIN VIN sg13_lv_pmos w={wp} l=0.13u ng={fingers_p} m={weight}
-XNB top NB VOUT PWELL sg13_lv_nmos w={wn} l=0.13u ng={fingers_n} m={weight}
+XPB bottom PB VIN VIN sg13_lv_pmos w={wp} l=0.13u ng={fingers_p} m={weight}  $ as XPA
+XNB top NB VOUT PWELL sg13_lv_nmos w={wn} l=0.13u ng={fingers_n} m={weight}  $ as XNA
 
 * isolated p-well under both NMOS switches
 XWELL PWELL VDD VSS isolbox w={well_side} l={well_side}  $ 2 x wn per unit at 0.6 um2 per um, plus the 1.05 um block ring

@@ -83,3 +83,17 @@ Whole-loop simulation time
    loop benches run at the simulator's default relative tolerance (1e-3)
    instead of 1e-4, which brought the loop to about 65 CPU seconds per
    microsecond.
+
+Early stop of the start-up record
+   The first early-stop check summed the code pins as weighted voltages, so a
+   15 mV bounce on CODE6 looked like a code change and the fast-corner run
+   went on to 22 us although it had held code 59 from 4.6 us. The check now
+   thresholds each pin at half of VDD before weighting. A measure taken at
+   the very last time point also failed as out of interval, so the checks
+   look 1 ns back.
+
+Light-load regulation record
+   Running the regulation record on until the held code's equilibrium lay
+   inside the window took over 16 us at tt, 0.2 mA and VIN 0.7 V, and the run
+   exceeded its 30 minute limit. The record is back at 4 us and the
+   equilibrium row stays pending (see the design review, DR-9).

@@ -35,7 +35,7 @@ VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the load over 0.2 a
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| Start-up to a held code at 1 mA (settle_us) | ≤ 20 µs | 6.17 µs | see below | 4.59 µs | schematic, sim startup |
+| Start-up to a held code at 1 mA (settle_us) | ≤ 20 µs | 6.17 µs | 5.77 µs | 4.59 µs | schematic, sim startup |
 | Error over the held cycles (error_mv) | ≤ 30 mV | 17.9 mV | 5.9 mV | 19.8 mV | schematic, sim regulation |
 | Code span over 50 held cycles (code_span) | 0 | 0 | 0 | 0 | schematic, sim regulation |
 | Ripple, peak to peak (ripple_mv) | ≤ 5 mV | 2.42 mV | 0.87 mV | 2.49 mV | schematic, sim regulation |
