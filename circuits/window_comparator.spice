@@ -71,7 +71,7 @@ XSLN2 SL HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ as XSHN1
 * state whose mean equals the source. The cap is sized for the threshold
 * shift that the input-pair kick leaves at the sampling instant, 0.85 mV at
 * tt with 4 pF and within 0.55 mV at tt, slow and fast with 8 pF.
-XCREF REF VSS cap_cmim w=73u l=73u
+XCREF REF VSS cap_cmim w=73u l=73u  $ 8 pF, kick shift under 0.6 mV
 
 * estimated wire loads
 XWREF REF VSS cparasitic c=5f
