@@ -27,25 +27,28 @@ itself, leaving only switching ripple.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in
-ngspice by `signoff sim signoff/gaubrel.toml BENCH --corner CORNER --samples 0`.
-Corners are those of the specification: tt (27 °C, VDD 1.2 V, VIN 0.75 V), slow
-(ss, 0 °C, VDD 1.08 V, MIM bcs, VIN 0.7 V) and fast (ff, 70 °C, VDD 1.32 V, MIM wcs,
-VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the load over 0.2 and
-1 mA; the value given is the worst of those points.
+ngspice by the whole sign-off run (`signoff run signoff/gaubrel.toml`, run by
+`.ci/run` on a clean clone), which gave the same values as single-bench runs of
+`signoff sim signoff/gaubrel.toml BENCH --corner CORNER`. Corners are those of the
+specification: tt (27 °C, VDD 1.2 V, VIN 0.75 V), slow (ss, 0 °C, VDD 1.08 V, MIM
+bcs, VIN 0.7 V) and fast (ff, 70 °C, VDD 1.32 V, MIM wcs, VIN 0.8 V). Regulation rows
+sweep VIN over 0.7 and 0.8 V and the load over 0.2 and 1 mA; the value given is the
+worst of those points. The run ends in SIGNOFF OPEN.
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| Start-up to a held code at 1 mA (settle_us) | ≤ 20 µs | 6.17 µs | 5.77 µs | 4.59 µs | schematic, sim startup |
-| Error over the held cycles (error_mv) | ≤ 30 mV | 17.9 mV | 5.9 mV | 19.8 mV | schematic, sim regulation |
-| Code span over 50 held cycles (code_span) | 0 | 0 | 0 | 0 | schematic, sim regulation |
-| Ripple, peak to peak (ripple_mv) | ≤ 5 mV | 2.42 mV | 0.87 mV | 2.49 mV | schematic, sim regulation |
-| Current efficiency at 1 mA (eff_pct) | ≥ 85 % | 91.9 % | 91.4 % | 90.9 % | schematic, sim regulation |
-| Quiescent current at 0.2 mA, VIN 0.8 V (iq_ua) | ≤ 80 µA (stretch 40) | 37.6 µA | | | schematic, sim regulation |
-| Counter current, included above (counter_ua) | | 4.78 µA | 4.30 µA | 5.25 µA | model of the logic, sim regulation |
-| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 21.9 mV | 10.4 mV | 24.7 mV | schematic, sim regulation |
-| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 37.9 mV | 43.6 mV | 35.8 mV | schematic, sim step |
-| Back in the window (recovery_us) | ≤ 3 µs | 1.04 µs | 1.29 µs | 0.90 µs | schematic, sim step |
-| Settled after the step (settle_us) | ≤ 8 µs | 1.09 µs | 2.23 µs | 0.93 µs | schematic, sim step |
+| Start-up to a held code at 1 mA (settle_us) | ≤ 20 µs | 6.17 µs | 5.77 µs | 4.59 µs | schematic, sign-off run |
+| Error over the held cycles (error_mv) | ≤ 30 mV | 17.9 mV | 5.9 mV | 19.8 mV | schematic, sign-off run |
+| Error, five fixed-seed mismatch samples at tt (error_mv) | ≤ 30 mV | 18.1 mV | | | schematic, sign-off run |
+| Code span over 50 held cycles (code_span) | 0 | 0 | 0 | 0 | schematic, sign-off run |
+| Ripple, peak to peak (ripple_mv) | ≤ 5 mV | 2.42 mV | 0.87 mV | 2.49 mV | schematic, sign-off run |
+| Current efficiency at 1 mA (eff_pct) | ≥ 85 % | 91.9 % | 91.4 % | 90.9 % | schematic, sign-off run |
+| Quiescent current at 0.2 mA, VIN 0.8 V (iq_ua) | ≤ 80 µA (stretch 40) | 37.6 µA | | | schematic, sign-off run |
+| Counter current, included above (counter_ua) | | 4.78 µA | 4.30 µA | 5.25 µA | model of the logic, sign-off run |
+| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 21.9 mV | 10.4 mV | 24.7 mV | schematic, sign-off run |
+| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 37.9 mV | 43.6 mV | 35.8 mV | schematic, sign-off run |
+| Back in the window (recovery_us) | ≤ 3 µs | 1.04 µs | 1.29 µs | 0.90 µs | schematic, sign-off run |
+| Settled after the step (settle_us) | ≤ 8 µs | 1.09 µs | 2.23 µs | 0.93 µs | schematic, sign-off run |
 
 The model's agreement, the counter's own bench and its flow are not built yet, and
 neither is the layout. These and every other open item stand in `signoff/pending`,
@@ -82,10 +85,13 @@ signoff/gaubrel.toml` whole.
 
 The whole loop has 384 PSP transistor instances and the counter in Verilator. At tt
 it simulates at 84 CPU seconds per microsecond for the 30 µs approach at 0.2 mA and
-about 100 to 115 for the regulation and start-up benches with more segments
-switching (runs of `make approach` and `signoff sim` at tt, eight cores shared by
+about 100 to 115 for the regulation and start-up benches, where more segments
+switch (runs of `make approach` and `signoff sim` at tt, on eight cores shared by
 other runs). The start-up bench stops once VOUT has stayed in the window with the
 code held for 2 µs, checked every 4 µs from 8 µs, and otherwise runs its full 22 µs.
+On this eight-core machine the whole sign-off run took 57 minutes (its spec check,
+3,429 s) and `.ci/run` about 61 minutes. A machine with two cores will take about
+four times as long.
 
 ## Pins
 
