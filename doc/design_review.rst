@@ -73,7 +73,7 @@ on the schematic.
        0 to VIN (the plates overshoot VIN by at most 110 mV, far below a PMOS
        threshold). The loss is 0.77 uA per enabled unit at weight 64 (over
        the 0.6 uA budget, listed as pending), yet efficiency at tt, VIN 0.7 V,
-       1 mA is 91.9% (sim regulation at tt, schematic).
+       1 mA is 91.6% (sign-off run at tt, schematic).
      - Efficiency row at every corner; ``make array-current``
        (results/unit_current.txt).
    * - DR-6

@@ -192,7 +192,9 @@ def regulation(table, settings, counter_ua):
         "equilibrium_mv": 1e3 * abs(equilibrium - vref),
         "code_span": int(codes.max() - codes.min()),
         "ripple_mv": 1e3 * float(vout[keep].max() - vout[keep].min()),
-        "eff_pct": 100.0 * delivered / supply,
+        # the load current alone counts as output here, while the quiescent
+        # figure also takes off what the capacitor gained in the window
+        "eff_pct": 100.0 * iload / supply,
         "iq_ua": 1e6 * (supply - delivered),
         "counter_ua": counter_ua,
         "ivin_ua": 1e6 * ivin,

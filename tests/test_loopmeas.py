@@ -94,6 +94,7 @@ def test_regulation_drift_counts_as_delivered():
     drifting = lambda time: VREF + 1e3 * (time - 3e-6)
     figures = loopmeas.regulation(regulation_table(drifting), REGULATION, counter_ua=0.0)
     assert figures["iq_ua"] == pytest.approx(45.0, abs=0.2)
+    assert figures["eff_pct"] == pytest.approx(100 * 1.0 / 1.05, abs=0.01)
 
 
 def test_regulation_code_span_in_window_only():

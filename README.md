@@ -33,7 +33,10 @@ ngspice by the whole sign-off run (`signoff run signoff/gaubrel.toml`, run by
 specification: tt (27 °C, VDD 1.2 V, VIN 0.75 V), slow (ss, 0 °C, VDD 1.08 V, MIM
 bcs, VIN 0.7 V) and fast (ff, 70 °C, VDD 1.32 V, MIM wcs, VIN 0.8 V). Regulation rows
 sweep VIN over 0.7 and 0.8 V and the load over 0.2 and 1 mA; the value given is the
-worst of those points. The run ends in SIGNOFF OPEN.
+worst of those points. The run ends in SIGNOFF OPEN. Efficiency was taken from that
+run's own waveforms by the present `scripts/loopmeas.py`, which counts the load
+current alone as output, where the run itself had also counted the charge that
+the output capacitor gained (91.9, 91.4 and 90.9 %).
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -42,7 +45,7 @@ worst of those points. The run ends in SIGNOFF OPEN.
 | Error, five fixed-seed mismatch samples at tt (error_mv) | ≤ 30 mV | 18.1 mV | | | schematic, sign-off run |
 | Code span over 50 held cycles (code_span) | 0 | 0 | 0 | 0 | schematic, sign-off run |
 | Ripple, peak to peak (ripple_mv) | ≤ 5 mV | 2.42 mV | 0.87 mV | 2.49 mV | schematic, sign-off run |
-| Current efficiency at 1 mA (eff_pct) | ≥ 85 % | 91.9 % | 91.4 % | 90.9 % | schematic, sign-off run |
+| Current efficiency at 1 mA (eff_pct) | ≥ 85 % | 91.6 % | 91.3 % | 90.5 % | schematic, sign-off run (see below) |
 | Quiescent current at 0.2 mA, VIN 0.8 V (iq_ua) | ≤ 80 µA (stretch 40) | 37.6 µA | | | schematic, sign-off run |
 | Counter current, included above (counter_ua) | | 4.78 µA | 4.30 µA | 5.25 µA | model of the logic, sign-off run |
 | Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 21.9 mV | 10.4 mV | 24.7 mV | schematic, sign-off run |
