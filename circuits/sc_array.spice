@@ -1,11 +1,12 @@
 * Binary-weighted switched-capacitor array
 
 * One segment of weight units. The VOUT switches sit in an isolated p-well on
-* PWELL, which sc_array ties to VOUT, so they carry no body bias.
+* PWELL, which sc_array ties to VOUT, so they carry no body bias. The isolbox
+* itself is drawn in the layout but not written here, because the LVS flow can
+* neither read nor extract it; its wells carry no current in normal operation.
 .subckt sc_segment VIN VOUT VDD VSS PA PB NA NB PWELL weight=1 wn=4u wp=2u
 .param fingers_n={max(1, floor(wn/2u + 0.5))}
 .param fingers_p={max(1, floor(wp/2u + 0.5))}
-.param well_side={2.1u + sqrt(weight*wn*1.2u)}
 
 XC top bottom cap_cmim w=12.91u l=12.91u m={weight}  $ 0.25 pF at 1.5 fF/um2
 
@@ -14,24 +15,10 @@ XPA top PA VIN VIN sg13_lv_pmos w={wp} l=0.13u ng={fingers_p} m={weight}        
 XNA bottom NA VOUT PWELL sg13_lv_nmos w={wn} l=0.13u ng={fingers_n} m={weight}   $ 90% transfer at ss, 0 C, VOUT 0.48 V
 XPB bottom PB VIN VIN sg13_lv_pmos w={wp} l=0.13u ng={fingers_p} m={weight}  $ as XPA
 XNB top NB VOUT PWELL sg13_lv_nmos w={wn} l=0.13u ng={fingers_n} m={weight}  $ as XNA
-
-* isolated p-well under both NMOS switches
-XWELL PWELL VDD VSS isolbox w={well_side} l={well_side}  $ 2 x wn per unit at 0.6 um2 per um, plus the 1.05 um block ring
-
-* wire loads
-* Estimated per unit from the kit's extraction coefficients: bottom plate is the
-* Metal5 plate (1.4 fF area, 1.5 fF fringe) plus its strap, top plate a TopMetal1
-* strap, gate lines about 10 um of Metal2 per unit plus 20 um from the driver,
-* VOUT bus about 15 um of 2 um Metal4 per unit.
-XWTOP top VSS cparasitic c={2f*weight}
-XWBOT bottom VSS cparasitic c={4f*weight}
-XWPA PA VSS cparasitic c={2f + 1f*weight}
-XWPB PB VSS cparasitic c={2f + 1f*weight}
-XWNA NA VSS cparasitic c={2f + 1f*weight}
-XWNB NB VSS cparasitic c={2f + 1f*weight}
-XWOUT VOUT VSS cparasitic c={1.5f*weight}
 .ends sc_segment
 
+* VDD and VSS reach no device: the isolbox's n-side is on VIN, and VSS only
+* ties the substrate at the array's edge. Both stay ports for the level above.
 .subckt sc_array VIN VOUT VDD VSS PA0 PB0 NA0 NB0 PA1 PB1 NA1 NB1 PA2 PB2 NA2 NB2
 + PA3 PB3 NA3 NB3 PA4 PB4 NA4 NB4 PA5 PB5 NA5 NB5 PA6 PB6 NA6 NB6
 XS0 VIN VOUT VDD VSS PA0 PB0 NA0 NB0 VOUT sc_segment weight=1
