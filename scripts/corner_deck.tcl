@@ -8,6 +8,10 @@ set corners {
     ss_cold_capwcs {mos ss cap wcs res wcs temp 0  vdd 1.08 vin 0.7}
     ff_hot_vin07   {mos ff cap wcs res bcs temp 70 vdd 1.32 vin 0.7}
     ff_capbcs      {mos ff cap bcs res bcs temp 70 vdd 1.32 vin 0.8}
+    ss_cold_capwcs_vdd132 {mos ss cap wcs res wcs temp 0  vdd 1.32 vin 0.7}
+    ff_hot_vdd108         {mos ff cap wcs res bcs temp 70 vdd 1.08 vin 0.7}
+    ss_cold_capwcs_resbcs {mos ss cap wcs res bcs temp 0  vdd 1.08 vin 0.7}
+    ff_capbcs_reswcs      {mos ff cap bcs res wcs temp 70 vdd 1.32 vin 0.8}
 }
 
 if {[llength $argv] < 2} {

@@ -158,6 +158,24 @@ def settle_time(table, settings, start):
     return settled - start
 
 
+def project(time, vout, start, stop, vin, iload, cload):
+    """Equilibrium of the held code and the output time constant, from the record itself.
+
+    The array delivers G (VIN - VOUT), and over whole cycles it carried the load
+    plus C dVOUT/dt, which gives G at the mean VOUT. VOUT then settles where
+    G (VIN - VOUT) equals the load, which is the mean plus the drift over C/G.
+    An offset current (gate charge) makes this G a little high, so the
+    projection falls short of the final value and the next restart closes in.
+    """
+    slope = (sample(time, vout, stop) - sample(time, vout, start)) / (stop - start)
+    mean = mean_over(time, vout, start, stop)
+    delivered = iload + cload * slope
+    if delivered <= 0 or mean >= vin:
+        raise MeasureError("the array delivers no current, so the held code has no equilibrium")
+    conductance = delivered / (vin - mean)
+    return vin - iload / conductance, cload / conductance
+
+
 # figures
 
 def regulation(table, settings, counter_ua):
@@ -179,13 +197,7 @@ def regulation(table, settings, counter_ua):
     supply = ivin + ivdd + counter_ua * 1e-6
     delivered = iload + drift
 
-    # where the held code would leave VOUT: the mean plus the drift over the
-    # output time constant C/G of that code
-    conductance = codes[-1] * 4 * setting(settings, "co") / (stop - start) * HOLD_CYCLES
-    if conductance <= 0:
-        raise MeasureError("code 0 is held, so the output has no equilibrium")
-    slope = (sample(time, vout, stop) - sample(time, vout, start)) / (stop - start)
-    equilibrium = mean_over(time, vout, start, stop) + cload / conductance * slope
+    equilibrium, _ = project(time, vout, start, stop, setting(settings, "vin"), iload, cload)
 
     return {
         "error_mv": 1e3 * float(np.max(np.abs(vout[keep] - vref))),

@@ -54,7 +54,7 @@ def regulation_table(vout, code=constant(37), ivin=-1.0e-3, ivdd=-0.05e-3, cken=
     })
 
 
-REGULATION = {"vdd": VDD, "vref": VREF, "iload": 1e-3, "cload": 5e-9, "co": 0.25e-12}
+REGULATION = {"vdd": VDD, "vref": VREF, "vin": 0.75, "iload": 1e-3, "cload": 5e-9, "co": 0.25e-12}
 
 
 def ripple(offset, peak_to_peak):
@@ -230,11 +230,13 @@ def test_approach_reports_the_hold_and_its_start():
 
 
 def test_equilibrium_projects_the_drift():
-    # code 37 gives G = 37 * 50 uS = 1.85 mS and C/G = 2.7 us; a rise of
-    # 1 mV/us from a mean of VREF + 2 mV settles 2.7 mV higher, at VREF + 4.7 mV
+    # 1 mA with a rise of 1 mV/us on 5 nF means the array delivered 1.005 mA at
+    # a mean of VREF + 2 mV, so G = 1.005 mA / 248 mV = 4.05 mS and C/G = 1.23 us:
+    # VOUT settles 1.23 mV above the mean, at VREF + 3.23 mV
     rising = lambda time: VREF + 0.002 + 1e3 * (time - 3.49e-6)
     figures = loopmeas.regulation(regulation_table(rising), REGULATION, counter_ua=0.0)
-    assert figures["equilibrium_mv"] == pytest.approx(2.0 + 5e-9 / 1.85e-3 * 1e3 * 1e3, abs=0.05)
+    assert figures["equilibrium_mv"] == pytest.approx(3.234, abs=0.01)
+    # falling from VREF - 2 mV: 0.995 mA at 252 mV, C/G = 1.266 us, VREF - 3.27 mV
     falling = lambda time: VREF - 0.002 - 1e3 * (time - 3.49e-6)
     figures = loopmeas.regulation(regulation_table(falling), REGULATION, counter_ua=0.0)
-    assert figures["equilibrium_mv"] == pytest.approx(2.0 + 5e-9 / 1.85e-3 * 1e3 * 1e3, abs=0.05)
+    assert figures["equilibrium_mv"] == pytest.approx(3.266, abs=0.01)

@@ -1,0 +1,72 @@
+# Settled regulation records, the fast-corner yield run and the frozen-counter run
+
+LOOP_BUILD := $(BUILD)/loop
+FAST_LIGHT := --corner fast --at vin=0.8 --at iload=0.2e-3
+YIELD_SAMPLES := 20
+YIELD_JOBS ?= 8
+REGULATION_RUNS := build/signoff/gaubrel.sim.regulation/spec/regulation
+
+.PHONY: regulation-edge regulation-frozen yield
+
+# one point at fast, VIN 0.8 V, 0.2 mA, with every run's decision
+regulation-edge: cosim array-extracted
+	@mkdir -p $(LOOP_BUILD)
+	signoff sim signoff/gaubrel.toml regulation $(FAST_LIGHT) --samples 0 > $(LOOP_BUILD)/edge.txt 2>&1 || true
+	@{ echo "# Written by make regulation-edge: signoff sim signoff/gaubrel.toml regulation $(FAST_LIGHT) --samples 0"; \
+	  echo "# (sc_array from its merged extraction, the other blocks from their schematics, ngspice),"; \
+	  echo "# with the restart decisions of scripts/settle.py. The rows efficiency"; \
+	  echo "# (1 mA) and quiescent (tt) do not apply at this point and are printed only because --at sets it."; \
+	  grep -h . $(REGULATION_RUNS)/*/command.log; \
+	  grep -vE '^(Not a sign-off|$$)' $(LOOP_BUILD)/edge.txt; } > results/regulation_fast_edge.txt
+	@cat results/regulation_fast_edge.txt
+
+# the same point with the counter's outputs frozen at PRESET: its rows must fail
+regulation-frozen: array-extracted
+	rm -rf $(LOOP_BUILD)/frozen
+	mkdir -p $(LOOP_BUILD)/frozen
+	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(LOOP_BUILD)/frozen
+	cp --parents -r build/layout build/extracted $(LOOP_BUILD)/frozen
+	cd $(LOOP_BUILD)/frozen && patch -s -p1 < tests/cases/frozen_counter.patch && $(MAKE) -s cosim
+	cd $(LOOP_BUILD)/frozen && signoff sim signoff/gaubrel.toml regulation $(FAST_LIGHT) --samples 0 \
+	  > ../frozen.txt 2>&1 || true
+	@{ echo "# Written by make regulation-frozen: the fast point of make regulation-edge on a copy"; \
+	  echo "# with tests/cases/frozen_counter.patch applied (sc_array from its merged extraction, ngspice)."; \
+	  echo "# Every row must fail;"; \
+	  echo "# efficiency (1 mA) and quiescent (tt) do not apply at this point and appear only because --at sets it."; \
+	  grep -h . $(LOOP_BUILD)/frozen/$(REGULATION_RUNS)/*/command.log; \
+	  grep -vE '^(Not a sign-off|$$)' $(LOOP_BUILD)/frozen.txt; } > results/regulation_frozen.txt
+	@cat results/regulation_frozen.txt
+	@! grep -q '^row [a-z_]*, met' results/regulation_frozen.txt || { echo "frozen counter: a row passed" >&2; exit 1; }
+
+# 20 fixed-seed mismatch samples at fast, VIN 0.8 V, 0.2 mA, approached from above
+# and from below; each approach is its own target and record
+YIELD_SIDES := above below
+
+.PHONY: $(YIELD_SIDES:%=yield-%) $(YIELD_SIDES:%=record-yield-%)
+yield: $(YIELD_SIDES:%=yield-%)
+
+# a sample that fails still gives a line, so the status of signoff sim is not used here
+$(YIELD_SIDES:%=yield-%): yield-%: cosim array-extracted
+	@mkdir -p $(LOOP_BUILD)
+	GAUBREL_APPROACH=$* signoff sim signoff/gaubrel.toml regulation $(FAST_LIGHT) \
+	  --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --out $(LOOP_BUILD)/yield_$* \
+	  > $(LOOP_BUILD)/yield_$*.txt 2>&1 || true
+	$(MAKE) -s record-yield-$*
+
+# one line a run, failures too; the record fails unless every run of the approach is in it
+$(YIELD_SIDES:%=record-yield-%): record-yield-%:
+	@test -d $(LOOP_BUILD)/yield_$*/spec/regulation || { echo "record-yield-$*: no runs in $(LOOP_BUILD)/yield_$*" >&2; exit 1; }
+	@{ echo "# Written by make yield-$*: GAUBREL_APPROACH=$* signoff sim signoff/gaubrel.toml regulation"; \
+	  echo "# $(FAST_LIGHT) --samples $(YIELD_SAMPLES), first code two $(if $(filter above,$*),above,below) the technique's own;"; \
+	  echo "# sc_array from its merged extraction, the other blocks from their schematics, ngspice."; \
+	  echo "# One line a run, failures too (FAILED: the point printed no figures)."; \
+	  for log in $(LOOP_BUILD)/yield_$*/spec/regulation/*/command.log; do \
+	    run=$$(dirname $$log); \
+	    echo "$* $$(basename $$run) $$(grep -hE '^(error_mv|equilibrium_mv|code_held|restarts|runs|trip_[a-z]+_mv) = ' $$log \
+	      | tr '\n' ' ' | sed 's/ = /=/g') $$(grep -q '^restarts = ' $$log || echo FAILED)"; \
+	    grep -h 'settle: .*settled' $$log | tail -n 1 | sed 's/^/    /'; \
+	  done; \
+	  grep -h '^regulation' $(LOOP_BUILD)/yield_$*.txt; } > results/yield_fast_$*.txt
+	@test $$(grep -c '^$* ' results/yield_fast_$*.txt) -eq $$(( $(YIELD_SAMPLES) + 1 )) || \
+	  { echo "record-yield-$*: results/yield_fast_$*.txt does not hold $(YIELD_SAMPLES) samples and the nominal run" >&2; exit 1; }
+	@cat results/yield_fast_$*.txt
