@@ -17,22 +17,29 @@ XTGN1 TG CLK TG1 VSS sg13_lv_nmos w=0.6u l=0.13u  $ three in series, so wider th
 XTGN2 TG1 OSB TG2 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XTGN1
 XTGN3 TG2 ORB VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XTGN1
 
-* tail switch (3 um for a decision under 4 ns at ss, 0 C)
-XTAIL TAIL TG VDD VDD sg13_lv_pmos w=3u l=0.13u  $ decision under 4 ns at ss, 0 C
+* tail switch
+* With the wider input pair a 2 um switch still decides in about 3.1 ns at
+* ss, 0 C, and it holds the pair's current back at the fast corner.
+XTAIL TAIL TG VDD VDD sg13_lv_pmos w=2u l=0.13u  $ decision under 4 ns at ss, 0 C, least current at ff
 
 * input pair
 * PMOS, because it matches better (2.2 against 3.9 mV um), so a third of the
 * NMOS area gives the same offset with less kick and channel charge. At ss
 * and 0 C its 0.56 V of gate drive (1.08 V less 0.52 V) still decides in
-* under 4 ns. 9.6 um2 each gives 1 mV of pair offset, four fingers keep PS
-* and PR small.
-XINS PS SIG TAIL VDD sg13_lv_pmos w=8u l=1.2u ng=4  $ 9.6 um2 for about 1 mV of pair offset
-XINR PR REF TAIL VDD sg13_lv_pmos w=8u l=1.2u ng=4  $ as XINS
+* under 4 ns. 19.2 um2 each gives 0.7 mV of pair offset. The extra width
+* rather than length also raises gm/Id, which divides down the latch's own
+* mismatch. Eight fingers keep PS and PR small.
+XINS PS SIG TAIL VDD sg13_lv_pmos w=16u l=1.2u ng=8  $ 19.2 um2, 0.7 mV of pair offset, gm/Id against the latch's mismatch
+XINR PR REF TAIL VDD sg13_lv_pmos w=16u l=1.2u ng=8  $ as XINS
 
 * cross-coupled PMOS
-* (L = 0.3 um for matching; at 4 um wide the fast corner drew 0.5 uA more)
-XLPS OS OR PS VDD sg13_lv_pmos w=2u l=0.3u  $ L 0.3 um for matching, 2 um keeps the fast corner current down
-XLPR OR OS PR VDD sg13_lv_pmos w=2u l=0.3u  $ as XLPS
+* At ff this pair set as much offset as the input pair, through its
+* threshold and its length (short-channel roll-off). Wide and short, it acts
+* as a switch and leaves the current split to the input pair. A longer or
+* narrower pair (2 um by 0.6 um) shifted the offset onto the NMOS latch and
+* grew it.
+XLPS OS OR PS VDD sg13_lv_pmos w=4u l=0.3u  $ strong switch, so the input pair sets the split
+XLPR OR OS PR VDD sg13_lv_pmos w=4u l=0.3u  $ as XLPS
 
 * cross-coupled NMOS (1 um2, larger ones pass 4 ns at ss for no offset gain)
 XLNS OS OR VSS VSS sg13_lv_nmos w=1u l=1u  $ 1 um2, larger misses 4 ns at ss
@@ -66,12 +73,18 @@ XSLN1 LO OSB SL VSS sg13_lv_nmos w=0.5u l=0.13u  $ as XSHN1
 XSLN2 SL HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ as XSHN1
 
 * REF decoupling
-* 73 um square, 8 pF typical. The reference comes from 5 kOhm, so the node
-* never settles within a cycle (tau = 40 ns). It rides at a periodic steady
-* state whose mean equals the source. The cap is sized for the threshold
-* shift that the input-pair kick leaves at the sampling instant, 0.85 mV at
-* tt with 4 pF and within 0.55 mV at tt, slow and fast with 8 pF.
-XCREF REF VSS cap_cmim w=73u l=73u  $ 8 pF, kick shift under 0.6 mV
+* The reference comes from 5 kOhm, so the node never settles within a cycle.
+* It rides at a periodic steady state whose mean equals the source, and what
+* counts is the threshold shift that the input-pair kick leaves at the
+* sampling instant. With the 9.6 um2 pair, 8 pF of MIM held it within
+* 0.55 mV at every corner. The 19.2 um2 pair moves twice the channel charge,
+* so we add an NMOS gate capacitor, meant to sit under the MIM. With it the
+* shift is 0.27 mV at tt and 0.82 mV at ff.
+XCREF REF VSS cap_cmim w=73u l=73u  $ 8 pF, 73 um square
+XMREF VSS REF VSS VSS sg13_lv_nmos w=5u l=2u m=160  $ 1600 um2 of gate against the kick of the wider pair
+
+* At ff, 70 C the mean of REF sits 0.19 mV below its source, from gate
+* leakage through the 5 kOhm source (0.001 mV with the MIM alone).
 
 * estimated wire loads
 XWREF REF VSS cparasitic c=5f

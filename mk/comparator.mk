@@ -34,11 +34,12 @@ comparator-kick:
 
 # offset without mismatch, REF from 5 kOhm
 comparator-offset:
-	@$(call cmp_run,comparator_offset,$(CMP_OFFSET_FIGURES),tt fast)
+	@$(call cmp_run,comparator_offset,$(CMP_OFFSET_FIGURES),tt slow fast)
 
-# fixed-seed mismatch runs, seeds 1 to 30, at tt and fast
+# fixed-seed mismatch runs, seeds 1 to 30, at every corner
 comparator-mc:
-	@for corner in tt fast; do \
+	@mkdir -p $(CMP_BUILD)
+	@for corner in tt slow fast; do \
 	  $(PYTHON) scripts/comparator_offset.py run --corner $$corner --samples $(CMP_MC_SAMPLES) \
 	    --first-seed 1 --jobs 2 --out $(CMP_BUILD)/offset_mc/$$corner > $(CMP_BUILD)/offset_mc_$$corner.raw || exit 1; \
 	  sed "s/^/$$corner /" $(CMP_BUILD)/offset_mc_$$corner.raw; \
@@ -61,7 +62,7 @@ comparator-results:
 	@for part in comparator comparator_kick comparator_offset offset_mc cpu; do \
 	  test -s $(CMP_BUILD)/$$part.rec || { echo "comparator: no record $(CMP_BUILD)/$$part.rec" >&2; exit 1; }; \
 	done
-	@{ echo "# Window comparator, schematic, ngspice. Figures are 'corner name = value'."; \
+	@{ echo "# Window comparator, schematic, ngspice, written by make comparator (mk/comparator.mk). Figures are 'corner name = value'."; \
 	  echo "# Targets: decision at most 4 ns at slow, offset sigma at most 1.2 mV, about 4 uA per comparator."; \
 	  echo "# Deck comparator: decision time (CLK 50% to HI/LO 50%, 2 mV overdrive, inputs at 0.52 and 0.48 V),"; \
 	  echo "# VDD current with a steady and with an alternating decision, REF against its 5 kOhm source"; \
