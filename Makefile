@@ -39,7 +39,7 @@ setup:
 
 # main job: the start-up bench at the typical corner
 .PHONY: startup-tt
-startup-tt:
+startup-tt: array-extracted
 	signoff sim signoff/gaubrel.toml startup --corner tt
 
 # 30 us light-load approach to 0.2 mA from both sides, on transistors

@@ -85,7 +85,9 @@ on the schematic.
        well the unit delivers 18.09 uA at the fast corner and the step is
        28.4 mV (deck unit_current, schematic). The comparator offset is
        1.43 mV sigma at tt and 2.33 mV at fast (30 seeds, schematic), over
-       the 1.2 mV budget and listed as pending.
+       the 1.2 mV budget. The redesign under DR-12 brought it to 1.06, 0.73
+       and 1.67 mV at tt, slow and fast (make comparator, schematic), so the
+       fast corner stays in the pending list.
      - ``make array-current``; ``make comparator-mc``
        (results/comparator.txt). The fast-corner yield run comes with the
        corners and is pending.
@@ -132,3 +134,104 @@ on the schematic.
        transistors, where it settles from both sides (results/approach_tt.txt).
      - Row equilibrium in signoff/gaubrel.toml; tests/test_loop_gates.py;
        ``make approach``.
+
+Second round: corners, settled regulation and the drawn array
+-------------------------------------------------------------
+
+The plan's new parts (settled regulation, the drawn array and the CPU budget)
+were reviewed the same way after the first cut landed, by reading its netlists
+and benches and working cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 34 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-10
+     - error_mismatch at tt, 0.2 mA. The 4 us record starts inside the window
+       and VOUT drifts only 12 mV, so no sample's comparator meets an edge and
+       its offset decides nothing.
+     - high
+     - The regulation bench fast-forwards the output capacitor
+       (scripts/settle.py). Each sample's own trip points are found first on
+       a forced ramp of VOUT, and every code the loop keeps is chosen by that
+       sample's comparators. The ramp has no ripple, so a code that a sample
+       held on the path to one of its trip points, with its equilibrium just
+       beyond that trip point, counts as settled there (doc/failures.rst,
+       "Mismatch sample held just past its static trip point").
+     - error_mismatch on the settled bench, with each sample's trip points
+       and restarts printed; tests/test_settle.py.
+   * - DR-11
+     - Fast and hot at low supply (ff, 70 C, VDD 1.08 V, VIN 0.7 V) was never
+       run, though it gives the comparator and the NMOS gate drive their
+       least headroom with the fastest leakage.
+     - medium
+     - Added to the crossings with the other crossings of the ranges.
+     - ``make crossings`` (results/crossings.txt, schematic): every block met
+       its budget at all seven crossings.
+   * - DR-12
+     - Fast corner, 0.2 mA. The loop may settle at any code inside the
+       window, so the worst settled error is 20 mV + 3 sigma + half the
+       ripple, 28.2 mV with the first cut's 2.33 mV sigma.
+     - medium
+     - The comparator's input pair has twice the area and eight fingers, the
+       cross-coupled PMOS pair is wide enough to act as a switch, and an NMOS
+       gate capacitor beside the MIM takes the larger kick. Sigma is 1.06,
+       0.73 and 1.67 mV at tt, slow and fast (30 seeds, schematic) with a
+       3.09 ns decision at slow, so the fast corner still misses its 1.2 mV
+       and stands in the pending list; the worst settled error there is
+       20 + 5.0 + 1.25 = 26.3 mV. Each comparator now draws 8.2 uA at tt and
+       13.9 uA at fast.
+     - ``make comparator`` (results/comparator.txt, 30 seeds at tt, slow and
+       fast); the fast-corner yield run ``make yield``.
+   * - DR-13
+     - Fast corner, VIN 0.8 V, 0.2 mA. A restart beyond a trip point sees the
+       flag for several cycles and the unlimited upward count overshoots,
+       where a slow drift would trip once.
+     - high
+     - A restart starts at the projected equilibrium when it lies more than
+       1 mV inside the sample's trip points, and otherwise on the projected
+       path 0.5 us before it meets the trip point, never beyond it.
+     - tests/test_settle.py; ``make regulation-edge``
+       (results/regulation_fast_edge.txt, extracted array), where run 1
+       starts 0.5 us before the high trip point and meets it twice with one
+       count each (code 12 to 11 at 0.44 us, 11 to 10 at 0.80 us, as code
+       11's own equilibrium also lies beyond it); ``make regulation-frozen``
+       (results/regulation_frozen.txt), where the same point fails with the
+       counter's outputs frozen.
+   * - DR-14
+     - A restart by reset in the same ngspice process. The Verilator shim
+       sends an output bit only when it changes and keeps that memory across
+       the reset, so the array can miss the preset code.
+     - high
+     - Every run of the settled bench is its own ngspice process with the same
+       seed, and a run whose CODE differs from PRESET at release fails. A run
+       that ended under a kick hands on the count that the counter's own rule
+       gives, and fails where a CODE on the way disagrees with that rule.
+     - The check at release in every run (scripts/settle.py); every restart
+       after the first has PRESET equal to the code that the run before it
+       ended with; tests/test_settle.py.
+   * - DR-15
+     - One isolbox under the whole array tied to VDD joins every NWell over
+       its buried layer, so a PMOS switch's NWell at VIN shorts VIN to VDD.
+     - high
+     - The isolbox's n-side is tied to VIN, and its p-well to VOUT.
+     - DRC and LVS of the drawn array (signoff/sc_array.toml);
+       ``make layout-wells``, since LVS does not compare the isolbox.
+   * - DR-16
+     - CPU of the whole CI after the third stage: about 6.9 CPU hours, 75
+       minutes on 8 cores.
+     - high
+     - Restarts of 1.2 us, the step bench stops once held for 50 cycles
+       (4 us at tt instead of 10), the array's bench simulates the merged
+       extraction at a quarter of the flat netlist's CPU. The settled bench
+       needs three or four runs at most points besides its trip ramps. The
+       four points of a corner and sample share one trip ramp, and a run that
+       only goes on while the loop counts lasts 0.8 us.
+     - The README's CPU table, measured in the sign-off run of commit
+       06359f5 on a clean clone, and the wall time of CI's own run. The
+       budget is not met: it stands in signoff/pending (ci_time_budget).

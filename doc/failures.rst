@@ -97,3 +97,154 @@ Light-load regulation record
    inside the window took over 16 us at tt, 0.2 mA and VIN 0.7 V, and the run
    exceeded its 30 minute limit. The record is back at 4 us and the
    equilibrium row stays pending (see the design review, DR-9).
+
+Settled regulation bench
+------------------------
+
+Equilibrium projected with the ideal conductance
+   The first projection took G of the held code as code x 4 Co / T. At tt,
+   VIN 0.7 V and 0.2 mA it put code 20 at 522 mV, while the record itself
+   showed it settling near 519 mV. G is now taken from the run, as the
+   delivered current (load plus C dVOUT/dt) over VIN - VOUT.
+
+One run's conductance includes the gate charge
+   The NMOS gate charge reaches VOUT whatever VOUT is, so the delivered
+   current over VIN - VOUT reads G a few percent high and every projection
+   stopped short of the final value. Two runs that held the same code now
+   give the slope of the delivered current against VOUT (a secant), and the
+   equilibrium is where that line meets the load.
+
+Trajectory start clamped 1 mV inside the trip point
+   At fast, VIN 0.8 V and 0.2 mA the held code's equilibrium lay 0.15 mV
+   past the high trip point. The restart was clamped to 1 mV inside it, from
+   where VOUT needed about 5 us to reach the trip, so three runs in a row
+   held the code and the point never converged. The start now lies on the
+   projected path 0.5 us before the trip point however close that is, and
+   only the opposite trip point bounds it.
+
+Settled with the equilibrium beyond a trip point
+   The stop rule asked only that the code held and that the equilibrium
+   moved less than 1 mV. At the fast corner it stopped with the equilibrium
+   0.5 mV past the high trip point, where the loop would still act. A run
+   that started at the equilibrium now counts as settled only with its
+   equilibrium inside both trip points (see the next but one entry for a run
+   that started on the path to a trip point).
+
+Restarts spent while the loop still counted
+   On the extracted array at fast, VIN 0.7 V and 1 mA the technique's own
+   code (91) is eight above the one the loop keeps, because the drawn plates
+   and the gate charge add to each unit's current. Two of the four restarts
+   only went on from where the counting loop stood, and the point ended
+   unsettled at code 81 with its equilibrium inside the window. Such runs
+   now count towards a limit of eight runs, and only runs that move VOUT
+   ahead count as restarts.
+
+Mismatch sample held just past its static trip point
+   In the sign-off run of the extracted array three of the twenty mismatch
+   runs ended unsettled, the first at tt, VIN 0.7 V, 1 mA, sample 1 (trip
+   points -18.58 and +19.12 mV). Run again alone, every run from the second
+   on started 0.5 us before the high trip point and held code 92 for 55
+   cycles while its equilibrium came out at 519.44 to 519.68 mV, 0.3 to
+   0.5 mV past the trip point that the ramp had found. The ramp has no
+   ripple and steps 0.5 mV a cycle, so it places the edge only to within the
+   ripple that the loop itself adds, and the rule that the equilibrium lie
+   inside both trip points restarted the same path until the limit. A run
+   that started on the path to a trip point and held its code through, with
+   the equilibrium beyond that same trip point and moved less than 1 mV, now
+   counts as settled at that trip point and says so; the equilibrium row
+   still judges its figure.
+
+Frozen counter settled at a trip point
+   The first form of that rule set no bound on how far beyond the trip
+   point the equilibrium lay. ``make regulation-frozen`` then ended
+   "settled at the high trip point" with the counter's outputs frozen at
+   code 12 and the equilibrium 31.6 mV beyond it, and its error and hold
+   rows passed. The equilibrium may now lie at most 1 mV beyond the trip
+   point, the bench's own resolution, and no comparator flag may be set at
+   any edge of the run, since a held code under a flag is a counter that
+   ignored it.
+
+Kick at release taken for a missed preset
+   In the fast-corner yield run from above (sample 10) the first run ended
+   while ABOVE was set, so the next run went on from the count (14) with
+   VOUT beyond the high trip point. The comparators set ABOVE again during
+   reset, CODE showed the kick (7) from the release on, and the check that
+   CODE equals PRESET, which read CODE at the first clock edge after the
+   release, failed the point. CODE is now read 1 ns before the release,
+   where it shows what the counter holds, and a run holds its code only if
+   every edge shows PRESET.
+
+Count lost under a kick
+   In the sign-off run of commit 06359f5 the fast point at VIN 0.7 V and
+   1 mA never settled: code 83's equilibrium lay 1 mV past the high trip
+   point, each run on the path to it ended while ABOVE was set, and the
+   count handed on was the one CODE showed at the last edge before the
+   flag (83). The counter had already moved its count under the kick (to
+   81, which CODE, showing the kick of 41, does not tell), so every next
+   run started from 83 again and the point ran to its limit of runs. The
+   count handed on is now followed from that edge through every falling
+   clock edge by the counter's own rule (rtl/gaubrel_counter.sv), and a
+   CODE that the rule does not give fails the run; on four records of
+   that run and the yield run the rule gave every CODE, and the point, run
+   alone, settled at code 82 after five runs.
+
+Sign-off run over its time budget
+   The same sign-off run took 4,214 s, over the 60 minutes of the
+   architecture's CPU table: every one of the 32 regulation runs ramped its
+   own trip points (about 110 CPU s each) and the unsettled samples ran to
+   the limit of runs. The four points of one corner and sample now share
+   their trip points, which the ramp finds with the array off, so that VIN
+   does not enter. The first form of the shared ramp still carried the load
+   of whichever point ramped first, since the point's header sets it, and
+   the earlier per-point ramps at tt had read the trip points of 0.2 and
+   1 mA one 0.5 mV step apart (-20.78 and -20.58 mV); a source beside the
+   load now returns its current to VOUT during the ramp. A run that only
+   goes on from where the counting loop stood lasts 0.8 us: 40 cycles cannot
+   hold a code for the 50 judged ones, so such a run is never the one that
+   settles.
+
+Window comparator
+-----------------
+
+Wider input pair against an unchanged REF capacitor
+   At two to four times the input area the extra channel charge left REF 4 to
+   9 mV below its source at the sampling edge at ff, more than the 2 mV
+   overdrive, so HI stayed set with SIG below REF. The width alone was
+   doubled, and an NMOS gate capacitor on REF takes the larger kick.
+
+Longer cross-coupled PMOS
+   At 4 um by 0.6 um the decision at ss, 0 C took 4.39 ns, and at 2 um by
+   0.6 um the offset moved onto the NMOS latch and grew. The pair is wide and
+   short (4 um by 0.3 um), so it acts as a switch and the input pair sets the
+   current split.
+
+Longer input pair
+   An input pair of 1.2 um by 2.4 um pushed the slow-corner decision to 5.6 to
+   6.8 ns and was dropped for the wider one.
+
+Drawn array
+-----------
+
+Open side of the isolbox ring
+   The kit's isolbox with cont_ring left the top side of its ring without
+   Metal1 or contacts (V1.c1 and LU.d), and the wells were untied in LVS. The
+   layout script draws and contacts that side.
+
+Buried-layer notch at the PMOS well
+   The PMOS NWell joined to the ring grew a generated buried layer 0.35 um
+   from the box's own (NBL.b). The drawn buried layer now continues under the
+   PMOS well.
+
+Gate-line wiring of the first layout
+   Full-length gate and plate lines at minimum spacing gave 29.6 pF of wiring,
+   0.6 pF between neighbouring lines and 78 fF on segment 0's lines, which its
+   weight-1 generator could not drive at slow (23.8 uS per unit, row
+   unit_conductance failed). Lines now run only through the rows that hold
+   their segment and only to its last unit, neighbours move the same way (PA
+   beside NB, PB beside NA) with an empty slot between the groups, at 0.7 um
+   pitch: 35 fF on segment 0 and 8.0 pF in all.
+
+Merged netlist fed back into the extraction
+   With extracted set, signoff extract wrote the project's merged netlist back
+   out and the merge script refused it ("already has m=212"). make
+   array-extracted blanks it with -D merged=.

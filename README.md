@@ -26,43 +26,160 @@ itself, leaving only switching ripple.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in
-ngspice by the whole sign-off run (`signoff run signoff/gaubrel.toml`, run by
-`.ci/run` on a clean clone), which gave the same values as single-bench runs of
-`signoff sim signoff/gaubrel.toml BENCH --corner CORNER`. Corners are those of the
-specification: tt (27 °C, VDD 1.2 V, VIN 0.75 V), slow (ss, 0 °C, VDD 1.08 V, MIM
-bcs, VIN 0.7 V) and fast (ff, 70 °C, VDD 1.32 V, MIM wcs, VIN 0.8 V). Regulation rows
-sweep VIN over 0.7 and 0.8 V and the load over 0.2 and 1 mA; the value given is the
-worst of those points. The run ends in SIGNOFF OPEN. Efficiency was taken from that
-run's own waveforms by the present `scripts/loopmeas.py`, which counts the load
-current alone as output, where the run itself had also counted the charge that
-the output capacitor gained (91.9, 91.4 and 90.9 %).
+The loop is simulated in ngspice with every analog block as transistors and the
+counter in Verilator. The array is the drawn one: `signoff/gaubrel.toml` simulates
+Magic's extraction of `layout/sc_array.py` with each segment's parallel devices
+merged and all 802 capacitors kept (`make array-extracted`), and the other blocks
+are schematics. Corners are those of the specification: tt (27 °C, VDD 1.2 V, VIN
+0.75 V), slow (ss, 0 °C, VDD 1.08 V, MIM bcs, VIN 0.7 V) and fast (ff, 70 °C, VDD
+1.32 V, MIM wcs, VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the
+load over 0.2 and 1 mA.
 
-| Figure | Limit | tt | slow | fast | Source, run |
+The figures below come from the sign-off run of commit 06359f5 (extracted array),
+started by `.ci/run` on a clean clone with an empty HOME on an eight-core machine
+that ran nothing else. That run was stopped after 108 minutes, once the fast
+point at VIN 0.7 V and 1 mA had ended unsettled (doc/failures.rst, "Count lost
+under a kick"); the tables hold the points it had finished, and the rest are the
+ones that CI prints. The commits after it follow the count under a kick by the
+counter's own rule, make the trip ramp return the load current (the trip points
+it reads move by at most one 0.5 mV step of the ramp), and change the documents.
+
+| Figure | Limit | Value | Point | Source, run |
+|---|---|---|---|---|
+| Error over the held cycles (error_mv) | ≤ 30 mV | 5.50 mV | fast, VIN 0.8 V, 0.2 mA | extracted array, `make regulation-edge` (results/regulation_fast_edge.txt) |
+| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 4.78 mV | same | same |
+| Restarts to a settled code | | 2 in 4 runs (code 12 to 10, one count at each of two crossings) | same | same |
+| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 39.0 mV | tt | schematic array without wire loads, sim step |
+| Back in the window (recovery_us) | ≤ 3 µs | 1.06 µs | tt | same |
+| Settled after the step (settle_us) | ≤ 8 µs | 1.09 µs | tt | same |
+| Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.51 µs at tt, 3.31 µs at slow, 4.35 µs at fast | | extracted array, sign-off run of 06359f5 |
+
+Regulation points of that run (trip points, figures over the last 50 cycles of the
+last run, the held code, restarts and runs):
+
+| Point | Trip points | Error | Equilibrium | Ripple | Efficiency | Quiescent | Code, restarts, runs |
+|---|---|---|---|---|---|---|---|
+| tt, VIN 0.7 V, 0.2 mA | −20.58 / +20.12 mV | 11.27 mV | 10.87 mV | 0.26 mV |  |  | 17, 3, 4 |
+| tt, VIN 0.8 V, 0.2 mA | −20.58 / +20.12 mV | 0.46 mV | 0.62 mV | 0.27 mV |  | 52.8 µA | 11, 3, 4 |
+| tt, VIN 0.7 V, 1 mA | −20.58 / +20.12 mV | 19.54 mV | 19.54 mV | 1.99 mV | 86.7 % |  | 92, 2, 5 |
+| tt, VIN 0.8 V, 1 mA | −20.58 / +20.12 mV | 17.52 mV | 17.61 mV | 1.85 mV | 89.1 % |  | 61, 2, 4 |
+| slow, VIN 0.7 V, 0.2 mA | −20.28 / +20.43 mV | 2.00 mV | 2.51 mV | 0.22 mV |  |  | 22, 2, 3 |
+| slow, VIN 0.8 V, 0.2 mA | −20.28 / +20.43 mV | 5.99 mV | 7.69 mV | 0.30 mV |  |  | 15, 2, 3 |
+| slow, VIN 0.7 V, 1 mA | −20.28 / +20.43 mV | 4.31 mV | 4.91 mV | 1.74 mV | 86.1 % |  | 111, 2, 3 |
+| slow, VIN 0.8 V, 1 mA | −20.28 / +20.43 mV | 4.27 mV | 5.55 mV | 1.62 mV | 88.8 % |  | 74, 2, 3 |
+| fast, VIN 0.7 V, 0.2 mA | −21.28 / +19.42 mV | 14.21 mV | 13.85 mV | 0.31 mV |  |  | 15, 3, 5 |
+| fast, VIN 0.8 V, 0.2 mA | −21.28 / +19.42 mV | 5.50 mV | 4.78 mV | 0.36 mV |  |  | 10, 2, 4 |
+| fast, VIN 0.7 V, 1 mA | −21.28 / +19.42 mV | not settled (count lost under a kick) | | | | | 83, 8 runs |
+| fast, VIN 0.8 V, 1 mA | −21.28 / +19.42 mV | 19.13 mV | 19.12 mV | 2.04 mV | 88.1 % |  | 55, 1, 4 |
+
+Run alone on commit 8e08854, which follows the count under a kick (`signoff sim
+signoff/gaubrel.toml regulation --corner fast --at vin=0.7 --at iload=1e-3
+--samples 0`, extracted array), the fast point at VIN 0.7 V and 1 mA settled at
+code 82 after 5 runs with trip points −21.08 / +19.62 mV: error 18.21 mV,
+equilibrium 18.04 mV, ripple 2.13 mV, efficiency 86.4 %. The fast point at VIN
+0.8 V and 0.2 mA, run alone on the same commit, again settled at code 10 with
+5.50 mV error.
+
+Mismatch samples of that run at tt (error_mismatch, five fixed-seed samples a
+point; "at a trip point" counts the samples settled on the path to one):
+
+| Point | Samples settled | Error, worst | Equilibrium, worst | Codes | Trip points (low / high) |
 |---|---|---|---|---|---|
-| Start-up to a held code at 1 mA (settle_us) | ≤ 20 µs | 6.17 µs | 5.77 µs | 4.59 µs | schematic, sign-off run |
-| Error over the held cycles (error_mv) | ≤ 30 mV | 17.9 mV | 5.9 mV | 19.8 mV | schematic, sign-off run |
-| Error, five fixed-seed mismatch samples at tt (error_mv) | ≤ 30 mV | 18.1 mV | | | schematic, sign-off run |
-| Code span over 50 held cycles (code_span) | 0 | 0 | 0 | 0 | schematic, sign-off run |
-| Ripple, peak to peak (ripple_mv) | ≤ 5 mV | 2.42 mV | 0.87 mV | 2.49 mV | schematic, sign-off run |
-| Current efficiency at 1 mA (eff_pct) | ≥ 85 % | 91.6 % | 91.3 % | 90.5 % | schematic, sign-off run (see below) |
-| Quiescent current at 0.2 mA, VIN 0.8 V (iq_ua) | ≤ 80 µA (stretch 40) | 37.6 µA | | | schematic, sign-off run |
-| Counter current, included above (counter_ua) | | 4.78 µA | 4.30 µA | 5.25 µA | model of the logic, sign-off run |
-| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 21.9 mV | 10.4 mV | 24.7 mV | schematic, sign-off run |
-| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 37.9 mV | 43.6 mV | 35.8 mV | schematic, sign-off run |
-| Back in the window (recovery_us) | ≤ 3 µs | 1.04 µs | 1.29 µs | 0.90 µs | schematic, sign-off run |
-| Settled after the step (settle_us) | ≤ 8 µs | 1.09 µs | 2.23 µs | 0.93 µs | schematic, sign-off run |
+| tt, VIN 0.7 V, 0.2 mA | 5 of 5 (0 at a trip point) | 11.35 mV | 10.97 mV | 17 to 17 | -18.78/+18.92; -23.28/+19.92; -21.28/+19.42; -20.78/+18.92; -20.28/+19.42 |
+| tt, VIN 0.8 V, 0.2 mA | 2 of 5 (0 at a trip point) | 0.55 mV | 0.69 mV | 11 to 11 | -18.78/+18.92; -23.28/+19.92 |
+| tt, VIN 0.7 V, 1 mA | none finished | | | | |
+| tt, VIN 0.8 V, 1 mA | none finished | | | | |
 
-The model's agreement, the counter's own bench and its flow are not built yet, and
-neither is the layout. These and every other open item stand in `signoff/pending`,
-which CI prints.
+The quiescent current at tt rose from 37.6 µA (first cut) to 52.8 µA, which
+misses the 40 µA stretch row: the comparators draw 2.4 µA more each and the drawn
+gate lines add their wiring.
 
-Block figures are recorded by make targets in `results/` (schematic, the deck named
-in each file): the one-unit transfer at every corner and crossing
-(`make array-transfer`), the unit current and code step (`make array-current`),
-the comparator's decision time, kickback and offset (`make comparator`), the clock
-gate (`make clock-gate`), the control-law study (`make study`, difference-equation
-model) and the 30 µs light-load approach on transistors (`make approach`).
+Efficiency at slow fell from 91.3 % on the schematic with estimated wire loads
+(first cut's sign-off run) to 86.1 % on the extracted array: the drawn gate lines
+carry 8.0 pF of wiring, about five times the estimate, and the PMOS lines charge
+theirs from VIN into ground every cycle. The fast corner, at VDD 1.32 V and VIN
+0.7 V, has the least margin: 86.4 % in the run alone above.
+
+The drawn array alone is signed off by `signoff run signoff/sc_array.toml`
+(SIGNOFF PASS in a run of this version): DRC clean, LVS matched, and the locked
+row unit_conductance at 55.9, 77.5 and 60.1 µS per unit at tt, slow and fast
+(extracted, merged netlist) against at least 40 µS, with the planted layout fault
+caught by LVS.
+
+![sc_array layout](doc/sc_array_layout.png)
+
+### Settled regulation
+
+At 0.2 mA the output pole C/G is 5 to 8 µs, so the regulation bench
+(`scripts/settle.py`, a command bench) fast-forwards the charge on the off-chip
+capacitor and leaves every decision to the circuit. It first finds the sample's
+own trip points, with VOUT forced through 1 Ω on a ramp of 0.5 mV a cycle across
+each window edge; the array is off and a source beside the load returns its current on that
+ramp, so the four
+points of one corner and sample share their trip points and only the first to
+start ramps them. The first run starts from the technique's own code with VOUT
+at VREF and lasts 1.2 µs. Over the cycles that held the final code it projects
+that code's equilibrium, taking the conductance from the run itself (delivered
+current over VIN − VOUT), and from the second run that held the same code on,
+from the secant through both, which removes the gate charge that one run counts
+as conductance. The next run starts with PRESET at the held code and VOUT at the
+projected equilibrium when that lies more than 1 mV inside the trip points, and
+otherwise on the projected path 0.5 µs before it meets a trip point, never
+beyond it. A run that ends while the loop still counts goes on for 0.8 µs from
+the count and VOUT where it stood; under a kick CODE does not show the count, so
+the count is followed from the last edge without a flag through every clock edge
+by the counter's own rule, and a CODE that the rule does not give fails the run. The point is settled when a run held the code
+it started with for at least the 50 judged cycles and the equilibrium moved less
+than 1 mV and lies inside both trip points, or, for a run that started on the
+path to a trip point, lies at most 1 mV beyond that same trip point with no
+comparator flag set in the run: VOUT then met the edge as in a slow drift and
+the sample's comparators, with the ripple that the ramp does not have, kept the
+code, and the bench prints "settled at the high (low) trip point" with the
+distance. At most four restarts and eight runs. Each run is its own ngspice process
+with the same seed, and a run whose CODE differs from PRESET at release fails.
+The figures are those of the last 50 cycles of the last run, and the bench prints
+the trip points, restarts and runs beside them.
+
+`make regulation-frozen` runs the same fast point on a copy with the counter's
+outputs frozen at PRESET (tests/cases/frozen_counter.patch): code 12 holds with its
+equilibrium 31.6 mV past the high trip point, five runs end unsettled and every
+row fails (results/regulation_frozen.txt, extracted array).
+
+The start-up bench's hold check covers the 50 cycles before its early stop, not
+the whole record after the window is reached. The step bench stops once VOUT has
+stayed in the window with the code held for 50 cycles, checked every 0.5 µs from
+2 µs after the step. A settled state before the step may lie anywhere in the
+window, which moves the undershoot by up to 20 mV; the step bench starts at VREF.
+
+### Block records
+
+Block figures are recorded by make targets in `results/` (schematic, the deck
+named in each file): the one-unit transfer (`make array-transfer`), the unit
+current and code step (`make array-current`), the comparator's decision time,
+kickback and offset at tt, slow and fast with 30 fixed seeds (`make comparator`;
+offset σ 1.06, 0.73 and 1.67 mV), every block's shortest bench at the crossings of
+the specification's ranges (`make crossings`, all budgets met), the clock gate
+(`make clock-gate`), the control-law study (`make study`, difference-equation
+model) and the 30 µs light-load approach on transistors (`make approach`). The
+fast-corner yield run (`make yield`, 20 fixed-seed samples approached from above
+and from below, one target each) is recorded from above (`make yield-above`,
+results/yield_fast_above.txt, extracted array): from code 14, two above the
+technique's own, the nominal run and all 20 samples settled at code 10 with
+error 4.48 to 5.94 mV and equilibrium 4.49 to 5.22 mV, after one to three
+restarts. Sample 10 first failed on the check of CODE at release (see
+doc/failures.rst, "Kick at release taken for a missed preset") and its line is
+from scripts/settle.py run again in its own folder after that fix; the summary
+line of `signoff sim` at the end of the record is from the first run. The
+approach from below (`make yield-below`) is built and not yet run. This record,
+results/regulation_fast_edge.txt and results/regulation_frozen.txt were made
+before the trip ramp returned the load current: their ramps carried the point's
+0.2 mA through the 1 Ω forcing resistor, 0.2 mV, less than one 0.5 mV step of the
+ramp. They were also made before the count under a kick was followed: a run that
+ended under a kick (the first run of yield sample 10 among them) handed on the
+count from before the kick. The fast edge point, run alone again on commit
+8e08854, gave the same code and error.
+
+Every open item stands in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -81,20 +198,42 @@ Set up a fresh machine and run the tests:
 
     make setup && make test
 
-CI (`.ci/run`) runs the same set-up and tests and then `signoff run
-signoff/gaubrel.toml` whole.
+The loop's configuration simulates the drawn array, so `make startup-tt` first
+draws it and merges its extraction (`make array-extracted`). CI (`.ci/run`) runs
+the same set-up and tests, draws the array and checks its wells (`make layout
+layout-wells array-extracted`), and then runs `signoff run` whole on
+`signoff/sc_array.toml` and `signoff/gaubrel.toml`.
 
 ## Simulation time
 
-The whole loop has 384 PSP transistor instances and the counter in Verilator. At tt
-it simulates at 84 CPU seconds per microsecond for the 30 µs approach at 0.2 mA and
-about 100 to 115 for the regulation and start-up benches, where more segments
-switch (runs of `make approach` and `signoff sim` at tt, on eight cores shared by
-other runs). The start-up bench stops once VOUT has stayed in the window with the
-code held for 2 µs, checked every 4 µs from 8 µs, and otherwise runs its full 22 µs.
-On this eight-core machine the whole sign-off run took 57 minutes (its spec check,
-3,429 s) and `.ci/run` about 61 minutes. A machine with two cores will take about
-four times as long.
+The loop has 386 PSP instances with the merged extracted array and the counter in
+Verilator. The drawn array's 802 capacitors cost about 6% more CPU than the
+schematic array: one 1.2 µs run at tt, VIN 0.7 V and 1 mA (the first run of the
+regulation bench, code 100 from VREF) took 412 s of CPU on the merged extraction
+and 388 s on circuits/sc_array.spice, the two run side by side while eight other
+runs held the cores.
+
+Measured in the sign-off run of commit 06359f5, started by `.ci/run` on a clean
+clone on an eight-core machine with nothing else running; every figure is the wall
+time of one run while eight runs shared the eight cores, so it is close to its CPU
+time:
+
+| Bench | Runs in the sign-off | Simulated per run | Wall time per run, eight cores full | Run it comes from |
+|---|---|---|---|---|
+| regulation | 32 (12 points and 20 mismatch samples) | one trip ramp of 1.06 µs per corner and sample, then 3 to 5 runs of 1.2 µs or 0.8 µs | 15 to 38 minutes a point, its share of the trip ramp included | sign-off run of 06359f5, extracted array |
+| startup | 3 | stops once held, 8 to 12 µs | 48 to 62 minutes | same |
+| step | 3 | stops once held, 4 µs at tt | 403 s of CPU at tt, measured alone before the array was drawn | sim step, schematic array |
+| sc_array alone | 3 corners, DRC, LVS, one fault | | 4.3 minutes for the whole configuration | same sign-off run |
+
+On this machine a 1.2 µs run takes about 290 to 430 s of CPU with all eight cores
+busy, where the architecture's table assumed 84 to 115 s per µs, so the whole CI
+here runs far past its 60-minute budget: after 108 minutes the sign-off run
+of 06359f5 had finished 11 of the 12 regulation points, 7 of the 20 mismatch samples and the three start-up runs, and had not started the step bench. CI's own machine ran the previous version in
+4,214 s, with a trip ramp for each of the 32 regulation runs and the unsettled
+mismatch samples running to their limit of runs; this version ramps 8 times
+instead of 32 and settles those samples, and its wall time there is the one that
+CI reports. The budget stands open in signoff/pending. A machine with two cores
+will take about four times as long.
 
 ## Pins
 
@@ -115,12 +254,13 @@ four times as long.
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file: sc_array, nol_gen, window_comparator, clock_gate, and the top level gaubrel |
+| layout/ | the drawing script of the array (KLayout and the kit's PCells) |
 | rtl/ | the segment counter and its d_cosim wrapper |
-| benches/ | the loop benches (startup, regulation, step) and block benches in benches/blocks |
-| scripts/ | measurement scripts, the loop study, the block-bench runner |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| benches/ | the loop benches (startup, regulation, step), the array's own bench and block benches in benches/blocks |
+| scripts/ | measurement scripts, the settled-regulation driver, the extraction merge, the well check, the loop study, the block-bench runners |
+| signoff/ | the locked limits, the two sign-off configurations and the pending list |
 | results/ | recorded block-bench and study results, each naming its generator |
 | doc/ | design review and design failures |
-| tests/ | pytest tests, with inputs in tests/cases |
+| tests/ | pytest tests, with inputs in tests/cases and the planted layout fault in tests/faults |
 
 Python packages come from PyPI (`requirements.txt`: numpy and pytest).
