@@ -57,7 +57,7 @@ $(YIELD_SIDES:%=yield-%): yield-%: cosim array-extracted
 $(YIELD_SIDES:%=record-yield-%): record-yield-%:
 	@test -d $(LOOP_BUILD)/yield_$*/spec/regulation || { echo "record-yield-$*: no runs in $(LOOP_BUILD)/yield_$*" >&2; exit 1; }
 	@{ echo "# Written by make yield-$*: GAUBREL_APPROACH=$* signoff sim signoff/gaubrel.toml regulation"; \
-	  echo "# $(FAST_LIGHT) --samples $(YIELD_SAMPLES), first code two $(if $(filter above,$*),above,below) the technique's own;"; \
+	  echo "# $(FAST_LIGHT) --samples $(YIELD_SAMPLES), first code four $(if $(filter above,$*),above,below) the technique's own;"; \
 	  echo "# sc_array from its merged extraction, the other blocks from their schematics, ngspice."; \
 	  echo "# One line a run, failures too (FAILED: the point printed no figures)."; \
 	  for log in $(LOOP_BUILD)/yield_$*/spec/regulation/*/command.log; do \

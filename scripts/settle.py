@@ -301,6 +301,21 @@ def follow_count(table, vdd, start, count):
 
 # one run's record
 
+# The yield run meets the window from one side. At fast, VIN 0.8 V, 0.2 mA the
+# technique's own code (12) lies two above the one the loop keeps (10), so the
+# start lies four codes beyond it: 16 from above and 8 from below, both with
+# their equilibrium outside the window.
+APPROACH_CODES = 4
+
+
+def approach_code(own, approach):
+    """First code of an approach from above or below the technique's own code."""
+    if approach not in ("above", "below"):
+        raise MeasureError(f"GAUBREL_APPROACH is '{approach}', not above or below")
+    code = own + APPROACH_CODES if approach == "above" else own - APPROACH_CODES
+    return min(CODE_MAX, max(1, code))
+
+
 def summarize(table, settings, preset):
     vdd = loopmeas.setting(settings, "vdd")
     treset = loopmeas.setting(settings, "treset")
@@ -431,13 +446,11 @@ def main():
         preset, vstart, previous, earlier = -1, VREF, VREF, None
         approach = os.environ.get("GAUBREL_APPROACH", "")
         if approach:
-            # the yield run meets the window from one side: two codes high or low
-            if approach not in ("above", "below"):
-                raise MeasureError(f"GAUBREL_APPROACH is '{approach}', not above or below")
+            approach_code(0, approach)  # a wrong name fails before any simulation
             probe = work / "run_code"
             write_deck(probe, header, netlist, params(iload=iload, preset_given=-1, vstart=VREF, trecord=1e-9))
             _, settings = simulate(probe)
-            preset = int(round(loopmeas.setting(settings, "preset"))) + (2 if approach == "above" else -2)
+            preset = approach_code(int(round(loopmeas.setting(settings, "preset"))), approach)
         restarts = runs = 0
         towards, goes_on = None, False
         while True:

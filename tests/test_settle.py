@@ -421,3 +421,20 @@ def test_follow_count_refuses_a_code_the_rule_does_not_give():
 def test_follow_count_without_flags_keeps_the_count():
     columns, _ = run_table([12] * 60, preset=12)
     assert settle.follow_count(columns, VDD, 100e-9, 12) == 12
+
+
+def test_approach_code_starts_four_codes_beyond_the_own_code():
+    assert settle.approach_code(12, "above") == 16
+    assert settle.approach_code(12, "below") == 8
+
+
+def test_approach_code_stays_inside_the_code_range():
+    assert settle.approach_code(125, "above") == 127
+    assert settle.approach_code(3, "below") == 1
+
+
+def test_approach_code_refuses_an_unknown_side():
+    with pytest.raises(settle.MeasureError):
+        settle.approach_code(12, "sideways")
+    with pytest.raises(settle.MeasureError):
+        settle.approach_code(12, "")
