@@ -89,8 +89,8 @@ on the schematic.
        and 1.67 mV at tt, slow and fast (make comparator, schematic), so the
        fast corner stays in the pending list.
      - ``make array-current``; ``make comparator-mc``
-       (results/comparator.txt). The fast-corner yield run comes with the
-       corners and is pending.
+       (results/comparator.txt). The fast-corner yield run is recorded
+       under DR-12.
    * - DR-7
      - One whole sign-off run with about 460 PSP instances takes 3.6 to 4.7
        CPU hours.
@@ -187,7 +187,10 @@ and benches and working cases by hand.
        20 + 5.0 + 1.25 = 26.3 mV. Each comparator now draws 8.2 uA at tt and
        13.9 uA at fast.
      - ``make comparator`` (results/comparator.txt, 30 seeds at tt, slow and
-       fast); the fast-corner yield run ``make yield``.
+       fast); the fast-corner yield run ``make yield`` (results/yield_fast_above.txt
+       and results/yield_fast_below.txt, extracted array): all 20 samples and
+       the nominal run settled at code 10 from codes 16 and 8, with error
+       4.36 to 6.00 mV.
    * - DR-13
      - Fast corner, VIN 0.8 V, 0.2 mA. A restart beyond a trip point sees the
        flag for several cycles and the unlimited upward count overshoots,
@@ -233,5 +236,6 @@ and benches and working cases by hand.
        four points of a corner and sample share one trip ramp, and a run that
        only goes on while the loop counts lasts 0.8 us.
      - The README's CPU table, measured in the sign-off run of commit
-       06359f5 on a clean clone, and the wall time of CI's own run. The
-       budget is not met: it stands in signoff/pending (ci_time_budget).
+       b1ebc2e on a clean clone (64 minutes 52 seconds, 464 CPU minutes on
+       8 cores). The budget is not met: it stands in signoff/pending
+       (ci_time_budget).

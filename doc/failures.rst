@@ -165,7 +165,7 @@ Frozen counter settled at a trip point
    ignored it.
 
 Kick at release taken for a missed preset
-   In the fast-corner yield run from above (sample 10) the first run ended
+   In the first fast-corner yield run from above (sample 10) the first run ended
    while ABOVE was set, so the next run went on from the count (14) with
    VOUT beyond the high trip point. The comparators set ABOVE again during
    reset, CODE showed the kick (7) from the release on, and the check that
@@ -188,10 +188,20 @@ Count lost under a kick
    that run and the yield run the rule gave every CODE, and the point, run
    alone, settled at code 82 after five runs.
 
+Approach from below started on the kept code
+   The yield run first started its approach two codes beyond the
+   technique's own code. At fast, VIN 0.8 V and 0.2 mA that code is 12
+   and the loop keeps 10, so the approach from below started on code 10,
+   whose equilibrium lies 4.7 mV above VREF: all 21 runs of make
+   yield-below settled at code 10, the code they started on, in two runs
+   each, and the low edge of no sample's window was met. Both approaches now start four codes
+   beyond the technique's own (16 and 8), each with its equilibrium
+   outside the window.
+
 Sign-off run over its time budget
-   The same sign-off run took 4,214 s, over the 60 minutes of the
-   architecture's CPU table: every one of the 32 regulation runs ramped its
-   own trip points (about 110 CPU s each) and the unsettled samples ran to
+   CI's run of the version before shared trip ramps took 4,214 s, over
+   the 60 minutes of the architecture's CPU table: every one of the 32
+   regulation runs ramped its own trip points (about 110 CPU s each) and the unsettled samples ran to
    the limit of runs. The four points of one corner and sample now share
    their trip points, which the ramp finds with the array off, so that VIN
    does not enter. The first form of the shared ramp still carried the load
@@ -202,6 +212,10 @@ Sign-off run over its time budget
    goes on from where the counting loop stood lasts 0.8 us: 40 cycles cannot
    hold a code for the 50 judged ones, so such a run is never the one that
    settles.
+   With both changes the sign-off run of commit b1ebc2e, on a clean clone
+   on an eight-core machine, took 64 minutes 52 seconds and 464 CPU
+   minutes, of which the regulation bench took 6.1 hours in 143 ngspice
+   runs against its 3.1 hours: still over, and open in the pending list.
 
 Window comparator
 -----------------

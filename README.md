@@ -35,27 +35,34 @@ are schematics. Corners are those of the specification: tt (27 °C, VDD 1.2 V, V
 1.32 V, MIM wcs, VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the
 load over 0.2 and 1 mA.
 
-The figures below come from the sign-off run of commit 06359f5 (extracted array),
-started by `.ci/run` on a clean clone with an empty HOME on an eight-core machine
-that ran nothing else. That run was stopped after 108 minutes, once the fast
-point at VIN 0.7 V and 1 mA had ended unsettled (doc/failures.rst, "Count lost
-under a kick"); the tables hold the points it had finished, and the rest are the
-ones that CI prints. The commits after it follow the count under a kick by the
-counter's own rule, make the trip ramp return the load current (the trip points
-it reads move by at most one 0.5 mV step of the ramp), and change the documents.
+The figures below come from the sign-off run of commit b1ebc2e, started by
+`.ci/run` on a clean clone with an empty HOME on an eight-core machine that ran
+nothing else; it ended in SIGNOFF PASS for sc_array and SIGNOFF OPEN for gaubrel
+(the open rows are those of the model, the logic bench and the flow, listed in
+signoff/pending) after 64 minutes 52 seconds. Every loop figure is from the
+extracted array: each run's netlist holds the merged extraction with its 802
+capacitors. signoff's table writes "met on the schematic" beside these rows
+because the other three blocks have no layout and are simulated from their
+schematics.
 
-| Figure | Limit | Value | Point | Source, run |
+| Figure | Limit | Value (worst over the run) | Point | Source, run |
 |---|---|---|---|---|
-| Error over the held cycles (error_mv) | ≤ 30 mV | 5.50 mV | fast, VIN 0.8 V, 0.2 mA | extracted array, `make regulation-edge` (results/regulation_fast_edge.txt) |
-| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 4.78 mV | same | same |
-| Restarts to a settled code | | 2 in 4 runs (code 12 to 10, one count at each of two crossings) | same | same |
-| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 39.0 mV | tt | schematic array without wire loads, sim step |
-| Back in the window (recovery_us) | ≤ 3 µs | 1.06 µs | tt | same |
-| Settled after the step (settle_us) | ≤ 8 µs | 1.09 µs | tt | same |
-| Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.51 µs at tt, 3.31 µs at slow, 4.35 µs at fast | | extracted array, sign-off run of 06359f5 |
+| Error over the held cycles (error_mv) | ≤ 30 mV | 19.54 mV | tt, VIN 0.7 V, 1 mA | extracted array, sign-off run of b1ebc2e |
+| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 19.66 mV | same point, sample 5 | same |
+| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 19.54 mV | tt, VIN 0.7 V, 1 mA | same |
+| Code change over the held cycles (code_span) | 0 | 0 at every point | | same |
+| Ripple (ripple_mv) | ≤ 5 mV | 2.13 mV | fast, VIN 0.7 V, 1 mA | same |
+| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 86.09 % | slow, VIN 0.7 V | same |
+| Quiescent current (iq_ua) | ≤ 80 µA | 52.80 µA | tt, VIN 0.8 V, 0.2 mA | same |
+| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 41.24 mV (35.29 at tt, 34.75 at fast) | slow | same |
+| Back in the window (recovery_us) | ≤ 3 µs | 1.24 µs (1.02 at tt, 0.92 at fast) | slow | same |
+| Settled after the step (settle_us) | ≤ 8 µs | 1.91 µs (1.05 at tt, 0.95 at fast) | slow | same |
+| Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.51 µs at tt, 3.31 µs at slow, 4.35 µs at fast | | same |
+| Restarts at the crossing point | | 2 in 4 runs (code 12 to 10, one count at each of two crossings), error 5.50 mV, equilibrium 4.78 mV | fast, VIN 0.8 V, 0.2 mA | extracted array, `make regulation-edge` (results/regulation_fast_edge.txt) |
 
 Regulation points of that run (trip points, figures over the last 50 cycles of the
-last run, the held code, restarts and runs):
+last run, the held code, restarts and runs; efficiency where its row applies, at
+1 mA, and the quiescent current at its one point):
 
 | Point | Trip points | Error | Equilibrium | Ripple | Efficiency | Quiescent | Code, restarts, runs |
 |---|---|---|---|---|---|---|---|
@@ -63,32 +70,25 @@ last run, the held code, restarts and runs):
 | tt, VIN 0.8 V, 0.2 mA | −20.58 / +20.12 mV | 0.46 mV | 0.62 mV | 0.27 mV |  | 52.8 µA | 11, 3, 4 |
 | tt, VIN 0.7 V, 1 mA | −20.58 / +20.12 mV | 19.54 mV | 19.54 mV | 1.99 mV | 86.7 % |  | 92, 2, 5 |
 | tt, VIN 0.8 V, 1 mA | −20.58 / +20.12 mV | 17.52 mV | 17.61 mV | 1.85 mV | 89.1 % |  | 61, 2, 4 |
-| slow, VIN 0.7 V, 0.2 mA | −20.28 / +20.43 mV | 2.00 mV | 2.51 mV | 0.22 mV |  |  | 22, 2, 3 |
-| slow, VIN 0.8 V, 0.2 mA | −20.28 / +20.43 mV | 5.99 mV | 7.69 mV | 0.30 mV |  |  | 15, 2, 3 |
-| slow, VIN 0.7 V, 1 mA | −20.28 / +20.43 mV | 4.31 mV | 4.91 mV | 1.74 mV | 86.1 % |  | 111, 2, 3 |
-| slow, VIN 0.8 V, 1 mA | −20.28 / +20.43 mV | 4.27 mV | 5.55 mV | 1.62 mV | 88.8 % |  | 74, 2, 3 |
-| fast, VIN 0.7 V, 0.2 mA | −21.28 / +19.42 mV | 14.21 mV | 13.85 mV | 0.31 mV |  |  | 15, 3, 5 |
-| fast, VIN 0.8 V, 0.2 mA | −21.28 / +19.42 mV | 5.50 mV | 4.78 mV | 0.36 mV |  |  | 10, 2, 4 |
-| fast, VIN 0.7 V, 1 mA | −21.28 / +19.42 mV | not settled (count lost under a kick) | | | | | 83, 8 runs |
-| fast, VIN 0.8 V, 1 mA | −21.28 / +19.42 mV | 19.13 mV | 19.12 mV | 2.04 mV | 88.1 % |  | 55, 1, 4 |
-
-Run alone on commit 8e08854, which follows the count under a kick (`signoff sim
-signoff/gaubrel.toml regulation --corner fast --at vin=0.7 --at iload=1e-3
---samples 0`, extracted array), the fast point at VIN 0.7 V and 1 mA settled at
-code 82 after 5 runs with trip points −21.08 / +19.62 mV: error 18.21 mV,
-equilibrium 18.04 mV, ripple 2.13 mV, efficiency 86.4 %. The fast point at VIN
-0.8 V and 0.2 mA, run alone on the same commit, again settled at code 10 with
-5.50 mV error.
+| slow, VIN 0.7 V, 0.2 mA | −20.08 / +20.13 mV | 2.00 mV | 2.51 mV | 0.22 mV |  |  | 22, 2, 3 |
+| slow, VIN 0.8 V, 0.2 mA | −20.08 / +20.13 mV | 5.99 mV | 7.69 mV | 0.30 mV |  |  | 15, 2, 3 |
+| slow, VIN 0.7 V, 1 mA | −20.08 / +20.13 mV | 4.31 mV | 4.91 mV | 1.74 mV | 86.1 % |  | 111, 2, 3 |
+| slow, VIN 0.8 V, 1 mA | −20.08 / +20.13 mV | 4.27 mV | 5.55 mV | 1.62 mV | 88.8 % |  | 74, 2, 3 |
+| fast, VIN 0.7 V, 0.2 mA | −21.08 / +19.62 mV | 14.21 mV | 13.85 mV | 0.31 mV |  |  | 15, 3, 5 |
+| fast, VIN 0.8 V, 0.2 mA | −21.08 / +19.62 mV | 5.50 mV | 4.78 mV | 0.36 mV |  |  | 10, 2, 4 |
+| fast, VIN 0.7 V, 1 mA | −21.08 / +19.62 mV | 18.21 mV | 18.04 mV | 2.13 mV | 86.4 % |  | 82, 1, 5 |
+| fast, VIN 0.8 V, 1 mA | −21.08 / +19.62 mV | 19.13 mV | 19.12 mV | 2.04 mV | 88.1 % |  | 55, 1, 4 |
 
 Mismatch samples of that run at tt (error_mismatch, five fixed-seed samples a
-point; "at a trip point" counts the samples settled on the path to one):
+point, all settled; "at a trip point" counts the samples settled on the path to
+one, with the equilibrium at most 1 mV beyond the sample's own trip point):
 
-| Point | Samples settled | Error, worst | Equilibrium, worst | Codes | Trip points (low / high) |
+| Point | Samples settled | Error, worst | Equilibrium, worst | Codes | Trip points of samples 1 to 5 (low / high, mV) |
 |---|---|---|---|---|---|
-| tt, VIN 0.7 V, 0.2 mA | 5 of 5 (0 at a trip point) | 11.35 mV | 10.97 mV | 17 to 17 | -18.78/+18.92; -23.28/+19.92; -21.28/+19.42; -20.78/+18.92; -20.28/+19.42 |
-| tt, VIN 0.8 V, 0.2 mA | 2 of 5 (0 at a trip point) | 0.55 mV | 0.69 mV | 11 to 11 | -18.78/+18.92; -23.28/+19.92 |
-| tt, VIN 0.7 V, 1 mA | none finished | | | | |
-| tt, VIN 0.8 V, 1 mA | none finished | | | | |
+| tt, VIN 0.7 V, 0.2 mA | 5 of 5 (0 at a trip point) | 11.34 mV | 10.97 mV | 17 to 17 | −18.58/+19.12; −23.08/+20.12; −21.58/+19.62; −20.58/+18.62; −20.08/+19.62 |
+| tt, VIN 0.8 V, 0.2 mA | 5 of 5 (0 at a trip point) | 0.78 mV | 0.94 mV | 11 to 11 | same |
+| tt, VIN 0.7 V, 1 mA | 5 of 5 (3 at the high trip point, 0.06 to 0.87 mV beyond it) | 19.66 mV | 19.68 mV | 92 to 92 | same |
+| tt, VIN 0.8 V, 1 mA | 5 of 5 (0 at a trip point) | 17.86 mV | 17.96 mV | 61 to 61 | same |
 
 The quiescent current at tt rose from 37.6 µA (first cut) to 52.8 µA, which
 misses the 40 µA stretch row: the comparators draw 2.4 µA more each and the drawn
@@ -98,10 +98,10 @@ Efficiency at slow fell from 91.3 % on the schematic with estimated wire loads
 (first cut's sign-off run) to 86.1 % on the extracted array: the drawn gate lines
 carry 8.0 pF of wiring, about five times the estimate, and the PMOS lines charge
 theirs from VIN into ground every cycle. The fast corner, at VDD 1.32 V and VIN
-0.7 V, has the least margin: 86.4 % in the run alone above.
+0.7 V, has the least margin after slow: 86.4 % in the same run.
 
 The drawn array alone is signed off by `signoff run signoff/sc_array.toml`
-(SIGNOFF PASS in a run of this version): DRC clean, LVS matched, and the locked
+(SIGNOFF PASS in the same CI run of b1ebc2e): DRC clean, LVS matched, and the locked
 row unit_conductance at 55.9, 77.5 and 60.1 µS per unit at tt, slow and fast
 (extracted, merged netlist) against at least 40 µS, with the planted layout fault
 caught by LVS.
@@ -161,23 +161,28 @@ offset σ 1.06, 0.73 and 1.67 mV), every block's shortest bench at the crossings
 the specification's ranges (`make crossings`, all budgets met), the clock gate
 (`make clock-gate`), the control-law study (`make study`, difference-equation
 model) and the 30 µs light-load approach on transistors (`make approach`). The
-fast-corner yield run (`make yield`, 20 fixed-seed samples approached from above
-and from below, one target each) is recorded from above (`make yield-above`,
-results/yield_fast_above.txt, extracted array): from code 14, two above the
-technique's own, the nominal run and all 20 samples settled at code 10 with
-error 4.48 to 5.94 mV and equilibrium 4.49 to 5.22 mV, after one to three
-restarts. Sample 10 first failed on the check of CODE at release (see
-doc/failures.rst, "Kick at release taken for a missed preset") and its line is
-from scripts/settle.py run again in its own folder after that fix; the summary
-line of `signoff sim` at the end of the record is from the first run. The
-approach from below (`make yield-below`) is built and not yet run. This record,
-results/regulation_fast_edge.txt and results/regulation_frozen.txt were made
+fast-corner yield run (`make yield`, fast, VIN 0.8 V, 0.2 mA, 20 fixed-seed
+samples and the nominal run, approached from above and from below, one target
+each) is recorded in results/yield_fast_above.txt and
+results/yield_fast_below.txt (extracted array; the circuits and benches of
+commit b1ebc2e with the start codes of scripts/settle.py that follow). Each approach starts four codes beyond the technique's own
+code 12: from code 16 every run counted down to code 10 and settled with error
+4.49 to 6.00 mV and equilibrium 4.49 to 5.22 mV after one or two restarts (three
+to six runs); from code 8, whose equilibrium lies 74 to 75 mV below VREF, every run
+started on the path to its own low trip point, counted up to code 10 and settled
+with error 4.36 to 5.10 mV and equilibrium 4.43 to 5.16 mV after three restarts
+(four runs). No run failed; the samples' trip points spread from −25.58 to
+−16.58 mV and from +16.62 to +23.12 mV, and only code 10 lies inside the window
+at this point. A first form of the target started two codes beyond the
+technique's own code, which from below is code 10 itself (doc/failures.rst,
+"Approach from below started on the kept code"). The crossing point is recorded
+by `make regulation-edge` (results/regulation_fast_edge.txt) and the frozen
+counter by `make regulation-frozen` (results/regulation_frozen.txt), both made
 before the trip ramp returned the load current: their ramps carried the point's
-0.2 mA through the 1 Ω forcing resistor, 0.2 mV, less than one 0.5 mV step of the
-ramp. They were also made before the count under a kick was followed: a run that
-ended under a kick (the first run of yield sample 10 among them) handed on the
-count from before the kick. The fast edge point, run alone again on commit
-8e08854, gave the same code and error.
+0.2 mA through the 1 Ω forcing resistor, 0.2 mV, less than one 0.5 mV step of
+the ramp, and before the count under a kick was followed. The same fast point in
+the sign-off run of b1ebc2e settled again at code 10 with 5.50 mV error after
+two restarts in four runs.
 
 Every open item stands in `signoff/pending`, which CI prints.
 
@@ -213,27 +218,31 @@ regulation bench, code 100 from VREF) took 412 s of CPU on the merged extraction
 and 388 s on circuits/sc_array.spice, the two run side by side while eight other
 runs held the cores.
 
-Measured in the sign-off run of commit 06359f5, started by `.ci/run` on a clean
-clone on an eight-core machine with nothing else running; every figure is the wall
-time of one run while eight runs shared the eight cores, so it is close to its CPU
-time:
+Measured in the sign-off run of commit b1ebc2e, started by `.ci/run` on a clean
+clone on an eight-core machine with nothing else running. The whole CI took
+64 minutes 52 seconds of wall time and 464 minutes of CPU (`time .ci/run`):
+2 minutes for set-up, tests, layout, extraction and the sc_array configuration,
+and 63 minutes for the gaubrel configuration. Its last run started 51 minutes in,
+and in the 12 minutes after that the cores fell idle one by one as the last five
+regulation points and the three step runs ended. Every run's wall
+time below is that of a run sharing the eight cores with seven others, so it is
+close to its CPU time:
 
-| Bench | Runs in the sign-off | Simulated per run | Wall time per run, eight cores full | Run it comes from |
+| Bench | Runs in the sign-off | Simulated per run | Measured | Architecture's budget |
 |---|---|---|---|---|
-| regulation | 32 (12 points and 20 mismatch samples) | one trip ramp of 1.06 µs per corner and sample, then 3 to 5 runs of 1.2 µs or 0.8 µs | 15 to 38 minutes a point, its share of the trip ramp included | sign-off run of 06359f5, extracted array |
-| startup | 3 | stops once held, 8 to 12 µs | 48 to 62 minutes | same |
-| step | 3 | stops once held, 4 µs at tt | 403 s of CPU at tt, measured alone before the array was drawn | sim step, schematic array |
-| sc_array alone | 3 corners, DRC, LVS, one fault | | 4.3 minutes for the whole configuration | same sign-off run |
+| regulation | 32 points (12 nominal, 20 mismatch samples), 143 ngspice runs | 8 trip ramps of 1.06 µs (one per corner and sample), then 3 to 6 runs of 1.2 or 0.8 µs a point | 8 to 17 minutes a point; 21,813 s (6.1 h) of ngspice analysis time in all | 3.1 h |
+| startup | 3 | 8 µs at each corner (held at the first check) | 20 to 26 minutes a run, 1.1 h in all | 0.8 h |
+| step | 3 | 3.5 to 4.5 µs, stopped once held | 7 to 12 minutes a run, 0.5 h in all | 0.45 h |
+| sc_array configuration | 3 corners, DRC, LVS, one fault | | 104 s of checks | part of 0.3 h |
 
-On this machine a 1.2 µs run takes about 290 to 430 s of CPU with all eight cores
-busy, where the architecture's table assumed 84 to 115 s per µs, so the whole CI
-here runs far past its 60-minute budget: after 108 minutes the sign-off run
-of 06359f5 had finished 11 of the 12 regulation points, 7 of the 20 mismatch samples and the three start-up runs, and had not started the step bench. CI's own machine ran the previous version in
-4,214 s, with a trip ramp for each of the 32 regulation runs and the unsettled
-mismatch samples running to their limit of runs; this version ramps 8 times
-instead of 32 and settles those samples, and its wall time there is the one that
-CI reports. The budget stands open in signoff/pending. A machine with two cores
-will take about four times as long.
+The regulation bench takes twice its budget: 4.5 runs a point where the budget
+counted about 3, and about 150 s of CPU per run where the first cut measured
+84 to 115 s per µs with a quarter of the cores idle. The whole CI thus stays
+over its 60 minutes on this machine, with the model, the logic bench, the flow
+and the faults still to come; the budget stands open in signoff/pending. CI's
+own machine ran the version before this one, whose unsettled mismatch samples
+ran to their limit of runs, in 4,214 s. A machine with two cores will take
+about four times as long.
 
 ## Pins
 
