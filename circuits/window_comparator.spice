@@ -87,13 +87,13 @@ XMREF VSS REF VSS VSS sg13_lv_nmos w=5u l=2u m=160  $ 1600 um2 of gate against t
 * leakage through the 5 kOhm source (0.001 mV with the MIM alone).
 
 * estimated wire loads
-XWREF REF VSS cparasitic c=5f
-XWPS PS VSS cparasitic c=1f
-XWPR PR VSS cparasitic c=1f
-XWOS OS VSS cparasitic c=2f
-XWOR OR VSS cparasitic c=2f
-XWTG TG VSS cparasitic c=1f
-XWHI HI VSS cparasitic c=2f
-XWLO LO VSS cparasitic c=2f
+XWREF REF VSS cparasitic c=5f  $ REF runs from the MIM plate to the input gate
+XWPS PS VSS cparasitic c=1f  $ short node between the input pair and its latch PMOS
+XWPR PR VSS cparasitic c=1f  $ as XWPS
+XWOS OS VSS cparasitic c=2f  $ latch output, crosses to the other half and its inverter
+XWOR OR VSS cparasitic c=2f  $ as XWOS
+XWTG TG VSS cparasitic c=1f  $ tail-gate node, local to the tail
+XWHI HI VSS cparasitic c=2f  $ set-reset output, to the counter's input buffer
+XWLO LO VSS cparasitic c=2f  $ as XWHI
 
 .ends window_comparator

@@ -90,14 +90,17 @@ one, with the equilibrium at most 1 mV beyond the sample's own trip point):
 | tt, VIN 0.7 V, 1 mA | 5 of 5 (3 at the high trip point, 0.06 to 0.87 mV beyond it) | 19.66 mV | 19.68 mV | 92 to 92 | same |
 | tt, VIN 0.8 V, 1 mA | 5 of 5 (0 at a trip point) | 17.86 mV | 17.96 mV | 61 to 61 | same |
 
-The quiescent current at tt rose from 37.6 µA (first cut) to 52.8 µA, which
-misses the 40 µA stretch row: the comparators draw 2.4 µA more each and the drawn
-gate lines add their wiring.
+The quiescent current at tt rose from 37.6 µA in the first cut's sign-off run
+(schematic array) to 52.8 µA in this run (extracted array), which misses the
+40 µA stretch row: the comparators draw 2.4 µA more each (`make comparator`,
+schematic) and the drawn gate lines add their wiring.
 
 Efficiency at slow fell from 91.3 % on the schematic with estimated wire loads
-(first cut's sign-off run) to 86.1 % on the extracted array: the drawn gate lines
-carry 8.0 pF of wiring, about five times the estimate, and the PMOS lines charge
-theirs from VIN into ground every cycle. The fast corner, at VDD 1.32 V and VIN
+(first cut's sign-off run) to 86.1 % on the extracted array in this run: the drawn
+array carries 8.0 pF of wiring (7,989 fF in 802 capacitors, `make
+array-extracted`, extracted), about five times the estimate, with 5.7 pF of it
+on the 28 gate lines, and the PMOS lines charge theirs from VIN into ground
+every cycle. The fast corner, at VDD 1.32 V and VIN
 0.7 V, has the least margin after slow: 86.4 % in the same run.
 
 The drawn array alone is signed off by `signoff run signoff/sc_array.toml`
@@ -212,11 +215,12 @@ layout-wells array-extracted`), and then runs `signoff run` whole on
 ## Simulation time
 
 The loop has 386 PSP instances with the merged extracted array and the counter in
-Verilator. The drawn array's 802 capacitors cost about 6% more CPU than the
-schematic array: one 1.2 µs run at tt, VIN 0.7 V and 1 mA (the first run of the
-regulation bench, code 100 from VREF) took 412 s of CPU on the merged extraction
-and 388 s on circuits/sc_array.spice, the two run side by side while eight other
-runs held the cores.
+Verilator. The drawn array's 802 capacitors cost about 8% more CPU than the
+schematic array: the first run (1.2 µs) of the point tt, VIN 0.7 V, 1 mA from the
+sign-off run of b1ebc2e, run again with `ngspice -b` from its own deck, took 178 s
+of ngspice analysis time on the merged extraction and 166 s with
+circuits/sc_array.spice in its place, the two run side by side on an otherwise
+idle eight-core machine; within the sign-off run the same deck took 242 s.
 
 Measured in the sign-off run of commit b1ebc2e, started by `.ci/run` on a clean
 clone on an eight-core machine with nothing else running. The whole CI took
@@ -237,7 +241,7 @@ close to its CPU time:
 
 The regulation bench takes twice its budget: 4.5 runs a point where the budget
 counted about 3, and about 150 s of CPU per run where the first cut measured
-84 to 115 s per µs with a quarter of the cores idle. The whole CI thus stays
+84 to 115 s per µs with about 70% of the cores busy. The whole CI thus stays
 over its 60 minutes on this machine, with the model, the logic bench, the flow
 and the faults still to come; the budget stands open in signoff/pending. CI's
 own machine ran the version before this one, whose unsettled mismatch samples
