@@ -22,7 +22,7 @@ array-transfer:
 	  scripts/run_block.sh unit_transfer $$corner $(ARRAY_BUILD)/unit_transfer/$$corner || exit 1; \
 	done > $(ARRAY_BUILD)/unit_transfer.raw
 	@$(call array_figures,$(ARRAY_TRANSFER_FIGURES),42,$(ARRAY_BUILD)/unit_transfer.raw)
-	@{ echo "# One-unit transfer, schematic, deck unit_transfer, VOUT held at 0.48 and 0.52 V"; \
+	@{ echo "# One-unit transfer, schematic, deck unit_transfer, VOUT from 0.48 and 0.52 V through 0.5 ohm"; \
 	  cat $(ARRAY_BUILD)/unit_transfer.raw.kept; } > results/unit_transfer.txt
 	@cat results/unit_transfer.txt
 
@@ -37,7 +37,7 @@ array-current:
 	@$(call array_figures,$(ARRAY_LOSS_FIGURES),16,$(ARRAY_BUILD)/unit_loss.raw)
 	@{ echo "# Whole unit current into VOUT, its slope and the code step at 0.2 mA, schematic, deck unit_current"; \
 	  cat $(ARRAY_BUILD)/unit_current.raw.kept; \
-	  echo "# Switch sizing at VOUT 0.48 and 0.52 V, schematic, deck unit_sizing"; \
+	  echo "# Switch sizing at VOUT 0.48 and 0.52 V through 0.5 ohm, schematic, deck unit_sizing"; \
 	  cat $(ARRAY_BUILD)/unit_sizing.raw.kept; \
 	  echo "# Current lost to ground per enabled unit, PMOS gates swung to VIN or VDD, schematic, deck unit_loss"; \
 	  cat $(ARRAY_BUILD)/unit_loss.raw.kept; } > results/unit_current.txt

@@ -6,9 +6,10 @@ CMP_FIGURES := td_(hi|lo)_ns_(52|48)|idd_ua|idd_toggle_ua|ref_[a-z_]+_(uv|mv)|hi
 CMP_KICK_FIGURES := shift_(up_|down_)?mv|offset_ideal_mv
 CMP_OFFSET_FIGURES := offset_(up_|down_)?mv|hysteresis_mv
 CMP_MC_SAMPLES := 30
+CMP_NOISE_CORNERS := tt slow fast
 
 .PHONY: comparator comparator-test comparator-bench comparator-kick comparator-offset \
-	comparator-mc comparator-cpu comparator-results
+	comparator-mc comparator-cpu comparator-results comparator-noise
 
 comparator: comparator-test comparator-bench comparator-kick comparator-offset \
 	comparator-mc comparator-cpu comparator-results
@@ -57,6 +58,19 @@ comparator-cpu:
 	  awk -v sim="$$sim" -v psp="$$psp" '{ printf "tt cpu_s_per_us = %.3g\ntt psp_instances = %d\n", ($$1 + $$2) / sim, psp }' \
 	    $(CMP_BUILD)/cpu.time > $(CMP_BUILD)/cpu.rec
 	@cat $(CMP_BUILD)/cpu.rec
+
+# decision noise of both comparators, estimate from .noise
+comparator-noise:
+	$(PYTHON) -m pytest -q tests/test_comparator_noise.py
+	@for corner in $(CMP_NOISE_CORNERS); do \
+	  scripts/run_block.sh comparator_noise $$corner $(CMP_BUILD)/comparator_noise/$$corner > /dev/null || exit 1; \
+	done
+	@$(PYTHON) scripts/comparator_noise.py report \
+	  $(foreach corner,$(CMP_NOISE_CORNERS),$(corner)=$(CMP_BUILD)/comparator_noise/$(corner)/run.log) \
+	  > $(CMP_BUILD)/comparator_noise.txt
+	@mkdir -p results
+	@cp $(CMP_BUILD)/comparator_noise.txt results/comparator_noise.txt
+	@cat results/comparator_noise.txt
 
 comparator-results:
 	@for part in comparator comparator_kick comparator_offset offset_mc cpu; do \

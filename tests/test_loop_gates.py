@@ -1,7 +1,7 @@
 """Loop-level gates on the difference-equation model at the corners' own parameters.
 
 The unit figures are typed in from results/unit_current.txt (deck unit_current at
-the fast corner, schematic): I_u = 18.09 uA and g = 57.5 uS at VIN 0.8 V, VOUT 0.5 V.
+the fast corner, schematic): I_u = 17.71 uA and g = 56.79 uS at VIN 0.8 V, VOUT 0.5 V.
 The model takes g as 4*Co/T with Co +10% (55 uS) and puts the rest of I_u into
 I_gate, which overstates the code step slightly.
 """
@@ -15,7 +15,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import loop_study  # noqa: E402
 
-UNIT_CURRENT_FAST = 18.09e-6
+UNIT_CURRENT_FAST = 17.71e-6
 
 FAST = [loop_study.Plant(vin=0.8, co_scale=1.1, latency=latency,
                          i_gate=UNIT_CURRENT_FAST - 4 * 0.25e-12 * 1.1 / 20e-9 * 0.3)

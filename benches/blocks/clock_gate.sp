@@ -9,9 +9,16 @@ RCK ckin ckpin 50
 XBUF ck ckpin vdd 0 sg13g2_buf_4
 XINV ckb ck vdd 0 sg13g2_inv_2
 
+* The source drives the inverted enable, as the counter's bridge does. The
 * enable moves 1 ns after falling edges, and once while CLK is high (172 ns),
-* which the latch must hold off until CLK is low again: four gated pulses
-VEN en 0 pwl(0 0 61n 0 61.2n {vdd} 104n {vdd} 104.2n 0 146n 0 146.2n {vdd} 172n {vdd} 172.2n 0)
+* which the latch must hold off until CLK is low again: four gated pulses.
+* Each edge starts 0.1 ns early to make up for the inverter's delay.
+VEN en_n 0 pwl(0 {vdd} 60.9n {vdd} 61.1n 0 103.9n 0 104.1n {vdd} 145.9n {vdd} 146.1n 0 171.9n 0 172.1n {vdd})
+
+* code output inverter of the macro and its pin
+XCODE en en_n vdd 0 sg13g2_inv_1
+CPIN en 0 10f
+
 XDUT ck ckb en gclk vddg 0 clock_gate
 
 * the phase generator's input: an inverter and two NAND gates

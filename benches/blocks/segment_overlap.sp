@@ -5,11 +5,16 @@ gate edges and non-overlap of the weight-64 generator driving segment 6
 
 .param period=20n vout_level=0.5
 
-* supplies ramp up, so the run starts from zero without an operating point
-VDD vdd 0 pwl(0 0 2n {vdd})
-VCK vdd_clock 0 pwl(0 0 2n {vdd})
-VIN vin 0 pwl(0 0 2n {vin})
-VOUT vout 0 pwl(0 0 2n {vout_level})
+* Supplies ramp up, so the run starts from zero without an operating point.
+* Every supply and VOUT is reached through 0.5 ohm.
+VDD vdd_source 0 pwl(0 0 2n {vdd})
+RVDD vdd_source vdd 0.5
+VCK vdd_clock_source 0 pwl(0 0 2n {vdd})
+RVCK vdd_clock_source vdd_clock 0.5
+VIN vin_source 0 pwl(0 0 2n {vin})
+RVIN vin_source vin 0.5
+VOUT vout_source 0 pwl(0 0 2n {vout_level})
+RVOUT vout_source vout 0.5
 VCLK clock_source 0 pulse(0 {vdd} 4n 200p 200p {period/2-200p} {period})
 RCLK clock_source clock_in 50
 XCKBUF gclk clock_in vdd_clock 0 sg13g2_buf_2
@@ -22,12 +27,13 @@ XGEN gclk pa pb na nb vin vdd vout 0 nol_gen weight=64
 XSEG vin vout vdd 0 pa pb na nb vout sc_segment weight=64
 
 .control
-save gclk pa pb na nb vin vdd i(VIN) i(VRAMP)
+save gclk pa pb na nb vin vdd vout i(VIN) i(VRAMP)
 tran 10p 244n 0 10p uic
 
-let vin_level = v(vin)[length(vin) - 1]
-let vdd_level = v(vdd)[length(vdd) - 1]
-let vout_level = 0.5
+* rail levels at the segment's pins over five whole cycles
+meas tran vin_level avg v(vin) from=144n to=244n
+meas tran vdd_level avg v(vdd) from=144n to=244n
+meas tran vout_level avg v(vout) from=144n to=244n
 
 * A switch counts as off once its gate is within 0.2 V of its off rail
 * (VIN for the PMOS, VOUT for the NMOS), and as on beyond that.

@@ -6,7 +6,8 @@ current lost to ground per enabled unit, weight 1 and 64, PMOS gates swung to VI
 .param period=20n
 
 * clock and its buffers on their own supply
-VCK vdd_clock 0 pwl(0 0 2n {vdd})
+VCK vdd_clock_source 0 pwl(0 0 2n {vdd})
+RVCK vdd_clock_source vdd_clock 0.5
 VCLK clock_source 0 pulse(0 {vdd} 4n 200p 200p {period/2-200p} {period})
 RCLK clock_source clock_in 50
 XCKBUF1 gclk_1 clock_in vdd_clock 0 sg13g2_buf_2
@@ -14,37 +15,50 @@ XCKBUF2 gclk_2 clock_in vdd_clock 0 sg13g2_buf_2
 XCKBUF3 gclk_3 clock_in vdd_clock 0 sg13g2_buf_2
 XCKBUF4 gclk_4 clock_in vdd_clock 0 sg13g2_buf_2
 
-* Each copy has its own VIN, VDD, VOUT and ground sources, all ramped from zero.
-* Copies 3 and 4 tie the generator's VIN pin to VDD, so the PMOS gates swing 0..VDD.
+* Each copy has its own VIN, VDD, VOUT and ground sources, all ramped from zero
+* and, except ground, reached through 0.5 ohm. Copies 3 and 4 tie the
+* generator's VIN pin to VDD, so the PMOS gates swing 0..VDD.
 
 * weight 1, PMOS gates 0..VIN
-VIN1 vin_1 0 pwl(0 0 2n {vin})
-VDD1 vdd_1 0 pwl(0 0 2n {vdd})
-VOUT1 vout_1 0 pwl(0 0 2n 0.5)
+VIN1 vin_1_source 0 pwl(0 0 2n {vin})
+RVIN1 vin_1_source vin_1 0.5
+VDD1 vdd_1_source 0 pwl(0 0 2n {vdd})
+RVDD1 vdd_1_source vdd_1 0.5
+VOUT1 vout_1_source 0 pwl(0 0 2n 0.5)
+RVOUT1 vout_1_source vout_1 0.5
 VSS1 vss_1 0 0
 XGEN1 gclk_1 pa_1 pb_1 na_1 nb_1 vin_1 vdd_1 vout_1 vss_1 nol_gen weight=1
 XSEG1 vin_1 vout_1 vdd_1 vss_1 pa_1 pb_1 na_1 nb_1 vout_1 sc_segment weight=1
 
 * weight 64, PMOS gates 0..VIN
-VIN2 vin_2 0 pwl(0 0 2n {vin})
-VDD2 vdd_2 0 pwl(0 0 2n {vdd})
-VOUT2 vout_2 0 pwl(0 0 2n 0.5)
+VIN2 vin_2_source 0 pwl(0 0 2n {vin})
+RVIN2 vin_2_source vin_2 0.5
+VDD2 vdd_2_source 0 pwl(0 0 2n {vdd})
+RVDD2 vdd_2_source vdd_2 0.5
+VOUT2 vout_2_source 0 pwl(0 0 2n 0.5)
+RVOUT2 vout_2_source vout_2 0.5
 VSS2 vss_2 0 0
 XGEN2 gclk_2 pa_2 pb_2 na_2 nb_2 vin_2 vdd_2 vout_2 vss_2 nol_gen weight=64
 XSEG2 vin_2 vout_2 vdd_2 vss_2 pa_2 pb_2 na_2 nb_2 vout_2 sc_segment weight=64
 
 * weight 1, PMOS gates 0..VDD
-VIN3 vin_3 0 pwl(0 0 2n {vin})
-VDD3 vdd_3 0 pwl(0 0 2n {vdd})
-VOUT3 vout_3 0 pwl(0 0 2n 0.5)
+VIN3 vin_3_source 0 pwl(0 0 2n {vin})
+RVIN3 vin_3_source vin_3 0.5
+VDD3 vdd_3_source 0 pwl(0 0 2n {vdd})
+RVDD3 vdd_3_source vdd_3 0.5
+VOUT3 vout_3_source 0 pwl(0 0 2n 0.5)
+RVOUT3 vout_3_source vout_3 0.5
 VSS3 vss_3 0 0
 XGEN3 gclk_3 pa_3 pb_3 na_3 nb_3 vdd_3 vdd_3 vout_3 vss_3 nol_gen weight=1
 XSEG3 vin_3 vout_3 vdd_3 vss_3 pa_3 pb_3 na_3 nb_3 vout_3 sc_segment weight=1
 
 * weight 64, PMOS gates 0..VDD
-VIN4 vin_4 0 pwl(0 0 2n {vin})
-VDD4 vdd_4 0 pwl(0 0 2n {vdd})
-VOUT4 vout_4 0 pwl(0 0 2n 0.5)
+VIN4 vin_4_source 0 pwl(0 0 2n {vin})
+RVIN4 vin_4_source vin_4 0.5
+VDD4 vdd_4_source 0 pwl(0 0 2n {vdd})
+RVDD4 vdd_4_source vdd_4 0.5
+VOUT4 vout_4_source 0 pwl(0 0 2n 0.5)
+RVOUT4 vout_4_source vout_4 0.5
 VSS4 vss_4 0 0
 XGEN4 gclk_4 pa_4 pb_4 na_4 nb_4 vdd_4 vdd_4 vout_4 vss_4 nol_gen weight=64
 XSEG4 vin_4 vout_4 vdd_4 vss_4 pa_4 pb_4 na_4 nb_4 vout_4 sc_segment weight=64

@@ -1,0 +1,88 @@
+Gaubrel array at one code: the current into VOUT at two VOUT levels
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* scripts/settle.py includes the cells and sets code, vlow, vhigh and cload. VOUT
+* sits on the load capacitor with its ESR and is held at each level through
+* 0.5 ohm, so the flips see the output impedance that they see in the loop
+* while every enabled segment switches at once from VIN through its 0.5 ohm.
+.param first=30n cycles=3 window=20n
+.param step_at={first + cycles*window + 6n}
+.param second={first + (cycles + 2)*window}
+
+* supplies from 0.5 ohm
+VVIN vin_source 0 {vin}
+RVIN vin_source vin 0.5
+VVDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 0.5
+
+* VOUT on the off-chip capacitor, its level from 0.5 ohm
+VOUT vout_source 0 pwl(0 {vlow} {step_at} {vlow} {step_at + 1n} {vhigh})
+ROUT vout_source vout 0.5
+CLOAD vout esr {cload}
+RESR esr 0 10m
+
+* clock network of the top level, clock from 50 ohm with 200 ps edges
+VCLK clk_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+RCLK clk_source clk_pin 50
+XCKB clk clk_pin vdd 0 sg13g2_buf_4
+XWCK clk 0 cparasitic c=40f
+XCKI clkb clk vdd 0 sg13g2_inv_2
+XWCKB clkb 0 cparasitic c=30f
+XBCK clk_cnt clk vdd 0 sg13g2_buf_1
+
+* the code's enables through the code inverters, held from the start
+VEN0 code_n0 0 {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))}
+VEN1 code_n1 0 {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))}
+VEN2 code_n2 0 {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))}
+VEN3 code_n3 0 {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))}
+VEN4 code_n4 0 {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))}
+VEN5 code_n5 0 {vdd * (1 - (floor(code / 32) - 2 * floor(code / 64)))}
+VEN6 code_n6 0 {vdd * (1 - (floor(code / 64) - 2 * floor(code / 128)))}
+XIC0 code0 code_n0 vdd 0 sg13g2_inv_1
+XIC1 code1 code_n1 vdd 0 sg13g2_inv_1
+XIC2 code2 code_n2 vdd 0 sg13g2_inv_1
+XIC3 code3 code_n3 vdd 0 sg13g2_inv_1
+XIC4 code4 code_n4 vdd 0 sg13g2_inv_1
+XIC5 code5 code_n5 vdd 0 sg13g2_inv_1
+XIC6 code6 code_n6 vdd 0 sg13g2_inv_1
+
+* clock gates, phase generators and the array, as in the top level
+XCG0 clk clkb code0 gclk0 vdd 0 clock_gate
+XCG1 clk clkb code1 gclk1 vdd 0 clock_gate
+XCG2 clk clkb code2 gclk2 vdd 0 clock_gate
+XCG3 clk clkb code3 gclk3 vdd 0 clock_gate
+XCG4 clk clkb code4 gclk4 vdd 0 clock_gate
+XCG5 clk clkb code5 gclk5 vdd 0 clock_gate
+XCG6 clk clkb code6 gclk6 vdd 0 clock_gate
+XNG0 gclk0 pa0 pb0 na0 nb0 vin vdd vout 0 nol_gen weight=1
+XNG1 gclk1 pa1 pb1 na1 nb1 vin vdd vout 0 nol_gen weight=2
+XNG2 gclk2 pa2 pb2 na2 nb2 vin vdd vout 0 nol_gen weight=4
+XNG3 gclk3 pa3 pb3 na3 nb3 vin vdd vout 0 nol_gen weight=8
+XNG4 gclk4 pa4 pb4 na4 nb4 vin vdd vout 0 nol_gen weight=16
+XNG5 gclk5 pa5 pb5 na5 nb5 vin vdd vout 0 nol_gen weight=32
+XNG6 gclk6 pa6 pb6 na6 nb6 vin vdd vout 0 nol_gen weight=64
+XARR vin vout vdd 0
++ pa0 pb0 na0 nb0 pa1 pb1 na1 nb1 pa2 pb2 na2 nb2 pa3 pb3 na3 nb3
++ pa4 pb4 na4 nb4 pa5 pb5 na5 nb5 pa6 pb6 na6 nb6 sc_array
+
+* the loop decks' solver and truncation tolerance
+.options klu trtol=2
+
+* whole cycles from mid phase A, after the flip, with the capacitor's charge change taken out
+.meas tran low_source avg i(vout) from={first + 5n} to={first + cycles*window + 5n}
+.meas tran low_vout_start find v(vout) at={first + 5n}
+.meas tran low_vout_end find v(vout) at={first + cycles*window + 5n}
+.meas tran low_vin avg v(vin) from={first + 5n} to={first + cycles*window + 5n}
+.meas tran low_vout avg v(vout) from={first + 5n} to={first + cycles*window + 5n}
+.meas tran high_source avg i(vout) from={second + 5n} to={second + cycles*window + 5n}
+.meas tran high_vout_start find v(vout) at={second + 5n}
+.meas tran high_vout_end find v(vout) at={second + cycles*window + 5n}
+.meas tran high_vin avg v(vin) from={second + 5n} to={second + cycles*window + 5n}
+.meas tran high_vout avg v(vout) from={second + 5n} to={second + cycles*window + 5n}
+.save i(vout) v(vout) v(vin)
+.tran 0.5n {second + cycles*window + 6n}
+.control
+run
+rusage time
+.endc
+.end

@@ -1,0 +1,69 @@
+Gaubrel trip points: both window comparators with the top level's clock network and loads
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* scripts/settle.py includes the cells, adds the forcing source VFORCE and sets
+* tstop. The rest of the loop is left out: during a trip ramp the code is 0, so
+* the array and its phase generators rest, and only the comparators and the
+* clock decide.
+.param vref=0.5
+
+* supplies through 0.5 ohm
+VVDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 0.5
+
+* window references from 5 kohm
+VREFH refh_source 0 {vref + 0.02}
+RREFH refh_source refh 5k
+VREFL refl_source 0 {vref - 0.02}
+RREFL refl_source refl 5k
+
+* 50 MHz clock from 50 ohm with 200 ps edges
+VCLK clk_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+RCLK clk_source clk 50
+
+* VOUT forced through 1 ohm
+RFORCE force_source vout 1
+
+* clock network of the top level
+XCKB clk_buffered clk vdd 0 sg13g2_buf_4
+XWCK clk_buffered 0 cparasitic c=40f
+XCKI clkb clk_buffered vdd 0 sg13g2_inv_2
+XWCKB clkb 0 cparasitic c=30f
+XBCK clk_cnt clk_buffered vdd 0 sg13g2_buf_1
+
+* the seven clock gates, held off as at code 0
+VCODEN code_n_source 0 {vdd}
+XIC0 code0 code_n_source vdd 0 sg13g2_inv_1
+XIC1 code1 code_n_source vdd 0 sg13g2_inv_1
+XIC2 code2 code_n_source vdd 0 sg13g2_inv_1
+XIC3 code3 code_n_source vdd 0 sg13g2_inv_1
+XIC4 code4 code_n_source vdd 0 sg13g2_inv_1
+XIC5 code5 code_n_source vdd 0 sg13g2_inv_1
+XIC6 code6 code_n_source vdd 0 sg13g2_inv_1
+XCG0 clk_buffered clkb code0 gclk0 vdd 0 clock_gate
+XCG1 clk_buffered clkb code1 gclk1 vdd 0 clock_gate
+XCG2 clk_buffered clkb code2 gclk2 vdd 0 clock_gate
+XCG3 clk_buffered clkb code3 gclk3 vdd 0 clock_gate
+XCG4 clk_buffered clkb code4 gclk4 vdd 0 clock_gate
+XCG5 clk_buffered clkb code5 gclk5 vdd 0 clock_gate
+XCG6 clk_buffered clkb code6 gclk6 vdd 0 clock_gate
+
+* comparators with the sense line and the counter's input buffers
+XCMPH vout refh clk_buffered above above_n vdd 0 window_comparator
+XCMPL vout refl clk_buffered inside_low below vdd 0 window_comparator
+XWSENSE vout 0 cparasitic c=20f
+XBAB above_cnt above vdd 0 sg13g2_buf_1
+XBBE below_cnt below vdd 0 sg13g2_buf_1
+
+.meas tran bench_vdd param='vdd'
+.save v(vout) v(clk) v(above) v(below)
+.tran 0.5n {tstop}
+.control
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata loop.txt v(vout) v(clk) v(above) v(below)
+.endc
+.end
