@@ -65,9 +65,6 @@ XARR vin vout vdd 0
 + pa0 pb0 na0 nb0 pa1 pb1 na1 nb1 pa2 pb2 na2 nb2 pa3 pb3 na3 nb3
 + pa4 pb4 na4 nb4 pa5 pb5 na5 nb5 pa6 pb6 na6 nb6 sc_array
 
-* the loop decks' solver and truncation tolerance
-.options klu trtol=2
-
 * whole cycles from mid phase A, after the flip, with the capacitor's charge change taken out
 .meas tran low_source avg i(vout) from={first + 5n} to={first + cycles*window + 5n}
 .meas tran low_vout_start find v(vout) at={first + 5n}

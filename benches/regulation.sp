@@ -10,7 +10,9 @@ Gaubrel regulation at a held load, one run of the settled bench
 .param preset = {preset_given < 0 ? min(127, floor(iload * 20n / (4 * co * (vin - vref)) + 0.5)) : preset_given}
 .include $ROOT/benches/loop_harness.spice
 ILOAD vout 0 {iload}
-.ic v(vout)={vstart}
+* The first flip comes only at the first rising clock edge, so VOUT starts at
+* the top of its ripple, I Tclk / 4C above the mean that vstart names.
+.ic v(vout)={vstart + iload * 5n / cload}
 
 .meas tran bench_vdd param='vdd'
 .meas tran bench_vref param='vref'
@@ -23,6 +25,8 @@ ILOAD vout 0 {iload}
 .meas tran bench_co param='co'
 .save v(vout) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.cken) v(xdut.above) v(xdut.below) i(vvin) i(vvdd)
+* KLU moves no current by more than 0.01% (make sim-settings)
+.options klu
 .tran 0.5n {trecord}
 .control
 run

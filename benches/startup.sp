@@ -12,6 +12,8 @@ ILOAD vout 0 {iload_startup}
 .meas tran bench_treset param='treset'
 .save v(vout) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(refh_source) v(refl_source) v(vdd_source)
+* KLU moves no current by more than 0.01% (make sim-settings)
+.options klu
 .tran 0.5n 22u
 .control
 

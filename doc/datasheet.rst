@@ -15,8 +15,10 @@ remains.
 
 Every figure below names its source. "Extracted" means the loop with the drawn
 array from Magic's extraction and the comparators, phase generators and clock
-gates from their schematics with estimated wire loads, simulated in ngspice
-with the counter in Verilator. "Model" means the real-number SystemVerilog model
+gates from their schematics, simulated in ngspice with the counter in
+Verilator. The comparators' schematic carries estimated wire loads. Those of
+the phase generators and clock gates carry none yet, and neither do the lines
+from the phase generators to the array. "Model" means the real-number SystemVerilog model
 in Icarus, whose figures come from block benches run at the same corner.
 Unless stated otherwise the run is the sign-off run of commit 053a3b2
 (``signoff run signoff/gaubrel.toml`` from ``.ci/run`` on a clean clone), in
@@ -281,7 +283,9 @@ Not simulated:
   30 µs approach to 0.2 mA from both sides is recorded at tt alone, on the
   schematic array (``make approach``, results/approach_tt.txt).
 - Layout of the comparators, phase generators, clock gates and counter, and
-  their extraction. Their schematics carry estimated wire loads.
+  their extraction. Only the comparators' schematic carries estimated wire
+  loads, so the phase generators' and clock gates' wiring is missing from
+  the efficiency and quiescent figures.
 - The isolated p-well's diodes and ties, which LVS does not compare (signoff
   refuses the kit's isolbox in a schematic). ``make layout-wells`` traces them
   in its place.

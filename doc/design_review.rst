@@ -87,8 +87,9 @@ on the schematic.
        parts have no code inside the window.
      - medium
      - The step is budgeted with the whole unit current. With the isolated
-       well the unit delivers 18.09 uA at the fast corner and the step is
-       28.4 mV (deck unit_current, schematic). The comparator offset is
+       well the unit delivers 17.71 uA at the fast corner and the step is
+       27.6 mV (deck unit_current with its supplies and VOUT through
+       0.5 ohm, schematic, results/unit_current.txt). The comparator offset is
        1.43 mV sigma at tt and 2.33 mV at fast (30 seeds, schematic), over
        the 1.2 mV budget. The redesign under DR-12 brought it to 1.06, 0.73
        and 1.67 mV at tt, slow and fast (make comparator, schematic), so the
@@ -114,7 +115,7 @@ on the schematic.
      - high
      - With these drivers a 8 um body-biased switch does meet both (30.2 mV
        step, 0.95 settled at slow), but with only 1.8 mV of margin. The
-       isolated well gives 28.4 mV with a 4 um switch. A sweep of the load
+       isolated well gives 27.6 mV with a 4 um switch (results/unit_current.txt). A sweep of the load
        from 0.20 to 0.25 mA in 1 uA steps on the difference-equation model
        with the measured unit current finds a code inside the window at
        every load and no hunting.
@@ -185,7 +186,7 @@ and benches and working cases by hand.
      - medium
      - The comparator's input pair has twice the area and eight fingers, the
        cross-coupled PMOS pair is wide enough to act as a switch, and an NMOS
-       gate capacitor beside the MIM takes the larger kick. Sigma is 1.06,
+       gate capacitor under the MIM takes the larger kick. Sigma is 1.06,
        0.73 and 1.67 mV at tt, slow and fast (30 seeds, schematic) with a
        3.09 ns decision at slow, so the fast corner still misses its 1.2 mV
        and stands in the pending list; the worst settled error there is
@@ -244,3 +245,127 @@ and benches and working cases by hand.
        053a3b2 on a clean clone with the model, logic, flow and faults
        (67 minutes 22 seconds, 489 CPU minutes on 8 cores). The budget is not
        met: it stands in signoff/pending (ci_time_budget).
+
+Third round: the landed design and the plan for sign-off time, compact array and adaptive clock
+------------------------------------------------------------------------------------------------
+
+The landed design (every binding row met at three corners on the extracted
+array) was read as at a design review, with one short LVS experiment, and the
+next stages of the plan were worked through by arithmetic on the landed
+circuits. AR marks a row found in the plan of a later stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 34 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-17
+     - The drawn array covers 0.159 mm² for 0.027 mm² of capacitors, because
+       each site carries a 20.7 um channel for the 28 gate lines and the
+       dummy ring repeats whole sites. The PMOS gate lines' wiring costs
+       about 85 uA at 1 mA, and efficiency at slow, VIN 0.7 V, 1 mA is
+       86.09%, 1.09 points inside the row.
+     - high
+     - Not fixed yet. The compact array (switches and lines under each
+       capacitor, dummies as capacitors only, lines per row only for the
+       segments in it) is the next stage.
+     - array_area_budget in signoff/pending; sc_array.area_um2 and the
+       efficiency row of every sign-off run.
+   * - DR-18
+     - The phase generators and clock gates carry no estimated wire loads,
+       and the lines from the phase generators to the array are in no
+       netlist. About 70 nets switch from VDD every cycle at 1 mA, about
+       9.5 uA, two thirds of the efficiency margin at slow.
+     - high
+     - Not fixed yet, with the compact array. The datasheet now says that
+       these two schematics carry no wire loads.
+     - wire_loads in signoff/pending.
+   * - DR-19
+     - The settled bench took its trip points from a ramp of 0.5 mV a cycle
+       and accepted an equilibrium up to 1 mV past a trip point. Synthetic
+       records at 0.2 mA (a run ending 0.11 mV past the trip point) and at
+       1 mA (0.44 mV past it and 0.42 mV short of its equilibrium) were
+       reported settled, as were 3 of 20 mismatch samples.
+     - high
+     - Trip points now come from a short bench of both comparators with the
+       top level's clock network and loads, on a ramp of 0.5 mV a cycle and
+       then 0.1 mV a cycle. An equilibrium past a trip point is never
+       accepted from a run that ended short of it: such a point goes on with
+       VOUT at its equilibrium, and is settled only when VOUT stayed within
+       0.1 mV of it with neither comparator flag set over the judged cycles.
+     - tests/test_settle.py (the two records must not settle);
+       ``make trip-check`` (results/trip_points.txt, the short bench against
+       a 0.1 mV ramp of the whole loop); error_mismatch of every sign-off run.
+   * - DR-20
+     - No estimate of the comparators' noise, while tt, VIN 0.7 V, 1 mA
+       held 0.58 mV inside its trip point with 2 mV of ripple.
+     - high
+     - .noise on the input pair and its load biased as at the start of
+       integration (benches/blocks/comparator_noise.sp), sigma² = S/(2
+       T_int), checked against 4kTγ/(gm T_int). Every regulation point
+       prints its margins in sigma, the trip probability per decision and
+       the mean time between noise trips.
+     - ``make comparator-noise`` (results/comparator_noise.txt); the noise
+       figures of every regulation point; ``make noise-trip``
+       (results/noise_trip.txt), a transient with that noise at the
+       comparator inputs.
+   * - DR-21
+     - Block benches drove with ideal sources: the clock gate's enable from
+       an ideal PWL, the unit benches' VIN, VDD and VOUT from ideal sources.
+     - medium
+     - The enable reaches the clock gate through a kit inverter, and every
+       supply and VOUT of the unit benches through 0.5 ohm.
+     - ``make clock-gate``, ``make array-transfer``, ``make array-current``
+       and ``make crossings`` rerun (results/).
+   * - DR-22
+     - The 5 nF sits behind a pad and a bond wire. Through 1 nH a 10 pC flip
+       bounces the die's VOUT by 10 to 40 mV at the clock edge where the
+       comparators decide, and driver charge bounces the references' ground.
+     - medium
+     - Not fixed yet. The package model and Kelvin sensing are a later
+       stage.
+     - None yet.
+   * - AR-1
+     - Adaptive clock with gated segments resting in phase B between ticks:
+       G rises by 5% at slow, and a held code moves 13.9 mV and trips.
+     - high
+     - All four switches of a gated segment open between ticks, so a tick
+       moves one base cycle's charge.
+     - The adaptive-clock stage, not built yet.
+   * - AR-2
+     - Sign-off time: the regulation bench ran 4.5 runs a point at about
+       150 CPU s a run, only 6 of 32 first runs started within 1 mV of where
+       they settled, and the later stages were not budgeted.
+     - high
+     - The first run of every point starts at the predicted code and its
+       predicted equilibrium, from the array's conductance and the trip
+       points measured at the corner and sample before the loop run. The
+       loop decks run with KLU and xtrtol=2, which move the currents by
+       under 0.3% and VOUT by under 0.2 mV (make sim-settings).
+     - The README's CPU table and the wall and CPU time of the whole CI
+       run; ci_time_budget in signoff/pending while over budget.
+   * - AR-3
+     - On-chip decoupling against the package bounce needs 100 to 400 pF,
+       and a VOUT sense pin alone leaves the references' decoupling on the
+       bouncing ground.
+     - medium
+     - As DR-22.
+     - As DR-22.
+   * - AR-4
+     - With the code doubled at each mode step of the adaptive clock, the
+       pins read 11, 22, 44 at one held point, which breaks the hold
+       invariant.
+     - medium
+     - CODE stays the conductance code in base-mode units, the enables are
+       CODE shifted by the mode, and MODE[1:0] shows the mode.
+     - The adaptive-clock stage, not built yet.
+   * - AR-5
+     - The noise method as first planned (a plain .noise of the whole
+       comparator, integrated to 10 GHz) overstates sigma several times.
+     - medium
+     - As DR-20.
+     - As DR-20.

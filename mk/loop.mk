@@ -70,3 +70,47 @@ $(YIELD_SIDES:%=record-yield-%): record-yield-%:
 	@test $$(grep -c '^$* ' results/yield_fast_$*.txt) -eq $$(( $(YIELD_SAMPLES) + 1 )) || \
 	  { echo "record-yield-$*: results/yield_fast_$*.txt does not hold $(YIELD_SAMPLES) samples and the nominal run" >&2; exit 1; }
 	@cat results/yield_fast_$*.txt
+
+# trip points of the short comparator bench against a fine ramp of the whole loop, at tt, slow and fast
+TRIP_CORNERS := tt slow fast
+
+.PHONY: trip-check
+trip-check: cosim array-extracted
+	@mkdir -p $(LOOP_BUILD)
+	@for corner in $(TRIP_CORNERS); do \
+	  rm -rf $(LOOP_BUILD)/trip_check_$$corner; \
+	  GAUBREL_TRIP_CHECK=1 signoff sim signoff/gaubrel.toml regulation --corner $$corner --at vin=0.7 --at iload=1e-3 \
+	    --samples 0 --out $(LOOP_BUILD)/trip_check_$$corner > $(LOOP_BUILD)/trip_check_$$corner.txt 2>&1 || true; \
+	done
+	@{ echo "# Written by make trip-check: GAUBREL_TRIP_CHECK=1 signoff sim signoff/gaubrel.toml regulation --corner C"; \
+	  echo "# (sc_array from its merged extraction, the other blocks from their schematics, ngspice). trip_*_mv come from"; \
+	  echo "# the short comparator bench (benches/trips.sp, 0.1 mV a cycle), loop_trip_*_mv from the whole loop on a"; \
+	  echo "# ramp of 0.1 mV a cycle across them, the array off and the load returned."; \
+	  for corner in $(TRIP_CORNERS); do \
+	    grep -hE '^(loop_)?trip_[a-z_]+ = ' $(LOOP_BUILD)/trip_check_$$corner/spec/regulation/*/command.log \
+	      | sed "s/^/$$corner /"; \
+	  done; } > results/trip_points.txt
+	@cat results/trip_points.txt
+	@test $$(grep -c ' trip_difference_mv = ' results/trip_points.txt) -eq 3 || { echo "trip-check: a corner gave no figures" >&2; exit 1; }
+	@awk '/trip_difference_mv/ { if ($$4 > 0.1) { print "trip-check: " $$1 " differs by " $$4 " mV" > "/dev/stderr"; bad = 1 } } \
+	  END { exit bad }' results/trip_points.txt
+
+# tt, VIN 0.7 V, 1 mA approached from above, so the loop keeps the code whose
+# equilibrium lies nearest the high trip point, with each comparator's noise at
+# its input (tests/cases/comparator_noise.patch on a copy)
+.PHONY: noise-trip
+noise-trip: array-extracted
+	rm -rf $(LOOP_BUILD)/noise
+	mkdir -p $(LOOP_BUILD)/noise
+	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(LOOP_BUILD)/noise
+	cp --parents -r build/layout build/extracted $(LOOP_BUILD)/noise
+	cd $(LOOP_BUILD)/noise && patch -s -p1 < tests/cases/comparator_noise.patch && $(MAKE) -s cosim
+	cd $(LOOP_BUILD)/noise && GAUBREL_APPROACH=above signoff sim signoff/gaubrel.toml regulation --corner tt \
+	  --at vin=0.7 --at iload=1e-3 --samples 0 > ../noise.txt 2>&1 || true
+	@{ echo "# Written by make noise-trip: GAUBREL_APPROACH=above signoff sim signoff/gaubrel.toml regulation"; \
+	  echo "# --corner tt --at vin=0.7 --at iload=1e-3 on a copy with tests/cases/comparator_noise.patch, a Gaussian"; \
+	  echo "# source of each comparator's .noise sigma in series with its input, new every cycle, fixed seed"; \
+	  echo "# (sc_array from its merged extraction, the other blocks from their schematics, ngspice)."; \
+	  grep -h . $(LOOP_BUILD)/noise/$(REGULATION_RUNS)/*/command.log; \
+	  grep -vE '^(Not a sign-off|$$)' $(LOOP_BUILD)/noise.txt; } > results/noise_trip.txt
+	@cat results/noise_trip.txt

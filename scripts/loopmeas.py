@@ -178,7 +178,7 @@ def project(time, vout, start, stop, vin, iload, cload):
 
 # figures
 
-def regulation(table, settings, counter_ua):
+def regulation(table, settings, counter_ua, conductance=None):
     vdd = setting(settings, "vdd")
     vref = setting(settings, "vref")
     iload = setting(settings, "iload")
@@ -193,11 +193,16 @@ def regulation(table, settings, counter_ua):
 
     ivin = -mean_over(time, need(table, "i(vvin)"), start, stop)
     ivdd = -mean_over(time, need(table, "i(vvdd)"), start, stop)
-    drift = cload * (sample(time, vout, stop) - sample(time, vout, start)) / (stop - start)
+    start_v, stop_v = sample(time, vout, start), sample(time, vout, stop)
+    drift = cload * (stop_v - start_v) / (stop - start)
     supply = ivin + ivdd + counter_ua * 1e-6
     delivered = iload + drift
 
-    equilibrium, _ = project(time, vout, start, stop, setting(settings, "vin"), iload, cload)
+    if conductance is None:
+        equilibrium, _ = project(time, vout, start, stop, setting(settings, "vin"), iload, cload)
+    else:
+        # the held code's conductance from the array bench
+        equilibrium = mean_over(time, vout, start, stop) + cload / conductance * (stop_v - start_v) / (stop - start)
 
     return {
         "error_mv": 1e3 * float(np.max(np.abs(vout[keep] - vref))),

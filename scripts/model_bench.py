@@ -157,30 +157,51 @@ def read_windows(text):
     return windows
 
 
-def array_figures(windows):
-    """Unit conductance, offset current, per-segment loss and the array's rest current.
+def segment_lines(windows):
+    """Each segment's current into VOUT as G_k (VIN - VOUT) + I_k, and the array's rest current the same way.
 
-    Each segment delivers G_k (VIN - VOUT) + I_k beyond the rest current of its
-    window's level, so the two levels give G_k and I_k. The figures per unit are
-    those of every unit enabled, the sums over the segments over 127.
+    Each segment delivers beyond the rest current of its window's level, so the
+    two levels give G_k and I_k; the rest windows give the line of the array at
+    rest (phase generators and switches of every segment off).
     """
-    conductance = offset = 0.0
-    losses = []
+    def line(currents, headroom, name):
+        if abs(headroom[0] - headroom[1]) < 1e-3:
+            raise MeasureError(f"{name}: the two VOUT levels give the same headroom")
+        slope = (currents[0] - currents[1]) / (headroom[0] - headroom[1])
+        return slope, 0.5 * sum(current - slope * drop for current, drop in zip(currents, headroom))
+
+    segments = []
     for k in range(SEGMENTS):
-        delivered, headroom, loss = [], [], []
+        delivered, headroom = [], []
         for base, _ in ARRAY_LEVELS:
             rest, on = windows[base], windows[base + k + 1]
             delivered.append(on[2] - rest[2])
             headroom.append(on[3])
-            loss.append((on[0] + on[1] - on[2]) - (rest[0] + rest[1] - rest[2]))
-        if abs(headroom[0] - headroom[1]) < 1e-3:
-            raise MeasureError(f"segment {k}: the two VOUT levels give the same headroom")
-        g_k = (delivered[0] - delivered[1]) / (headroom[0] - headroom[1])
+        g_k, i_k = line(delivered, headroom, f"segment {k}")
         if g_k <= 0:
             raise MeasureError(f"segment {k} conducts {g_k:.3g} S, not a positive conductance")
-        conductance += g_k
-        offset += 0.5 * sum(current - g_k * drop for current, drop in zip(delivered, headroom))
+        segments.append((g_k, i_k))
+    rest = line([windows[base][2] for base, _ in ARRAY_LEVELS], [windows[base][3] for base, _ in ARRAY_LEVELS],
+                "rest")
+    return segments, rest
+
+
+def array_figures(windows):
+    """Unit conductance, offset current, per-segment loss and the array's rest current.
+
+    The figures per unit are those of every unit enabled, the sums over the
+    segments over 127.
+    """
+    segments, _ = segment_lines(windows)
+    losses = []
+    for k in range(SEGMENTS):
+        loss = []
+        for base, _ in ARRAY_LEVELS:
+            rest, on = windows[base], windows[base + k + 1]
+            loss.append((on[0] + on[1] - on[2]) - (rest[0] + rest[1] - rest[2]))
         losses.append(0.5 * sum(loss))
+    conductance = sum(g_k for g_k, _ in segments)
+    offset = sum(i_k for _, i_k in segments)
     rest = 0.5 * sum(windows[base][0] + windows[base][1] for base, _ in ARRAY_LEVELS)
     return conductance / UNITS, offset / UNITS, losses, rest
 

@@ -15,10 +15,11 @@ import hashlib
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,10 @@ from loopmeas import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "regulation.sp"
+TRIP_DECK = ROOT / "benches" / "trips.sp"
+ARRAY_DECK = ROOT / "benches" / "model" / "array.sp"
+CODE_DECK = ROOT / "benches" / "array_code.sp"
+NOISE_DECK = ROOT / "benches" / "blocks" / "comparator_noise.sp"
 SPICEINIT = ROOT / "benches" / "blocks" / "spiceinit"
 
 VREF = 0.5
@@ -43,11 +48,29 @@ CONVERGED = 1e-3
 MAX_RESTARTS = 4
 MAX_RUNS = 8
 MIN_PROJECTION_CYCLES = 20
+SEGMENTS = 7
+CODE_MAX = 127
+# codes measured on the array bench before the first run
+REFINEMENTS = 3
+# cycles over which a run's start offset is read
+START_CYCLES = 4
+# the harness's VIN source resistance
+SUPPLY_OHMS = 0.5
 
-# trip ramps: 0.5 mV a cycle over 6 mV either side of each nominal edge
+# trip ramps: 0.5 mV a cycle over 6 mV either side of each nominal edge, then
+# 0.1 mV a cycle from 0.8 mV inside each coarse trip point
 TRIP_SPAN = 6e-3
 TRIP_STEP = 0.5e-3
 TRIP_START = 0.1e-6
+FINE_STEP = 0.1e-3
+FINE_INSIDE = 0.8e-3
+FINE_PAST = 0.3e-3
+# the references' decoupling (5 kohm, about 20 pF) reaches the periodic state of
+# the comparators' kick in about 0.5 us, so each fine ramp waits that long
+FINE_HOLD = 0.5e-6
+# A held point whose equilibrium lies past a trip point goes on with VOUT at its
+# equilibrium, and settles there only with VOUT this close to it.
+AT_EQUILIBRIUM = 0.1e-3
 PERIOD = 20e-9
 
 
@@ -55,6 +78,26 @@ PERIOD = 20e-9
 class Trips:
     low: float
     high: float
+
+
+@dataclass
+class ArrayFit:
+    """Current into VOUT of each segment, and of the array at rest, as G (VIN - VOUT) + I."""
+    segments: list
+    rest: tuple
+    unit_cap: float
+    # lines measured with a code's segments switching together, which take precedence
+    codes: dict = field(default_factory=dict)
+
+    def line(self, code):
+        if code in self.codes:
+            return self.codes[code]
+        conductance, offset = self.rest
+        for k, (g_k, i_k) in enumerate(self.segments):
+            if code >> k & 1:
+                conductance += g_k
+                offset += i_k
+        return conductance, offset
 
 
 @dataclass
@@ -69,8 +112,12 @@ class RunRecord:
     v_inf: float | None
     tau: float | None
     vout_mean: float | None = None
-    delivered: float | None = None
     flagged: bool = False
+    flag_edges: int = 0
+    # VOUT at the decision edges less its mean, over the same cycles
+    decision_offset: float = 0.0
+    # mean VOUT over the first cycles less the start that the deck was given
+    start_offset: float = 0.0
 
 
 @dataclass
@@ -83,7 +130,7 @@ class Decision:
     goes_on: bool = False
 
 
-# projection and restart rule
+# projection, prediction and restart rule
 
 def held_tail(codes):
     """Number of trailing cycle edges at which the code equals its last value."""
@@ -91,33 +138,81 @@ def held_tail(codes):
     return len(codes) - (changed[-1] + 1 if len(changed) else 0)
 
 
-def project(time, vout, edges, vin, iload, cload):
-    """Equilibrium of a held code over whole cycles, and the output time constant C/G."""
-    if len(edges) < 3:
-        raise MeasureError("too few cycles to project the equilibrium")
-    return loopmeas.project(time, vout, edges[0], edges[-1], vin, iload, cload)
+def project(time, vout, start, stop, conductance, cload):
+    """Equilibrium of a held code of the given conductance over whole cycles, and C/G.
 
-
-def secant(record, earlier, iload, cload):
-    """Refine V_inf from two runs that held the same code.
-
-    One run gives G only as the delivered current over VIN - VOUT, which the
-    gate charge of the switches makes too high. Two runs at different VOUT give
-    the true slope of the delivered current, and the line through them meets
-    the load current at the equilibrium.
+    The fixed point is dVOUT/dt = 0 whatever G is, so an error in G only moves
+    the projection by that error times the distance still to go.
     """
-    if earlier is None or record.v_inf is None or earlier.delivered is None:
-        return record
-    if earlier.code_end != record.code_end:
-        return record
-    span = record.vout_mean - earlier.vout_mean
-    if abs(span) < 0.5e-3:
-        return record
-    conductance = -(record.delivered - earlier.delivered) / span
     if conductance <= 0:
-        return record
-    v_inf = record.vout_mean + (record.delivered - iload) / conductance
-    return RunRecord(**{**record.__dict__, "v_inf": v_inf, "tau": cload / conductance})
+        raise MeasureError("the held code has no conductance, so it has no equilibrium")
+    slope = (np.interp(stop, time, vout) - np.interp(start, time, vout)) / (stop - start)
+    tau = cload / conductance
+    return loopmeas.mean_over(time, vout, start, stop) + tau * slope, tau
+
+
+def equilibrium(fit, code, vin, iload):
+    """VOUT at which the code delivers the load, from the array bench, and the code's conductance.
+
+    VIN is the pin less the harness's 0.5 ohm times about the load current.
+    """
+    conductance, offset = fit.line(code)
+    if conductance <= 0:
+        raise MeasureError(f"code {code} has no conductance")
+    return vin - SUPPLY_OHMS * iload - (iload - offset) / conductance, conductance
+
+
+def own_code(fit, vin, iload):
+    """The technique's own code, G = 4 Co / Tclk per unit at the corner's MIM value."""
+    return int(min(CODE_MAX, math.floor(iload * PERIOD / (4 * fit.unit_cap * (vin - VREF)) + 0.5)))
+
+
+def code_line(text):
+    """G and I of one code from the array_code deck's log, the output capacitor's charge change taken out."""
+    values = {}
+    for name in ("source", "vout_start", "vout_end", "vin", "vout"):
+        for level in ("low", "high"):
+            match = re.search(rf"^\s*{level}_{name}\s*=\s*(\S+)", text, re.MULTILINE)
+            if not match:
+                raise MeasureError(f"array_code deck printed no {level}_{name}")
+            try:
+                values[level, name] = float(match.group(1))
+            except ValueError:
+                raise MeasureError(f"array_code deck: {level}_{name} is not a number") from None
+    span = deck_value("cycles", CODE_DECK) * deck_value("window", CODE_DECK)
+    cload = deck_value("cload")
+    current, headroom = {}, {}
+    for level in ("low", "high"):
+        current[level] = values[level, "source"] + cload * (values[level, "vout_end"] - values[level, "vout_start"]) / span
+        headroom[level] = values[level, "vin"] - values[level, "vout"]
+    drop = headroom["low"] - headroom["high"]
+    if abs(drop) < 1e-3:
+        raise MeasureError("array_code deck: the two VOUT levels give the same headroom")
+    conductance = (current["low"] - current["high"]) / drop
+    if conductance <= 0:
+        raise MeasureError(f"array_code deck: the code conducts {conductance:.3g} S")
+    offset = 0.5 * sum(current[level] - conductance * headroom[level] for level in ("low", "high"))
+    return conductance, offset
+
+
+def predict(fit, code, vin, iload, trips):
+    """The first code inside the trip points on the way from code, with its equilibrium.
+
+    The loop held at whichever code inside the window it meets first, so from
+    the technique's own code we step towards the window. A code step wider than
+    the window leaves no code inside, and the last one tried is returned.
+    """
+    v_inf, _ = equilibrium(fit, code, vin, iload)
+    if v_inf >= trips.high:
+        while v_inf >= trips.high and code > 0:
+            code -= 1
+            v_inf, _ = equilibrium(fit, code, vin, iload)
+    elif v_inf <= trips.low:
+        while v_inf <= trips.low and code < CODE_MAX:
+            code += 1
+            v_inf, _ = equilibrium(fit, code, vin, iload)
+    conductance = equilibrium(fit, code, vin, iload)[1]
+    return code, v_inf, conductance
 
 
 def trajectory_start(v_inf, trip, tau, lead=LEAD_SECONDS):
@@ -125,19 +220,38 @@ def trajectory_start(v_inf, trip, tau, lead=LEAD_SECONDS):
     return v_inf + (trip - v_inf) * math.exp(lead / tau)
 
 
+def start_for(v_inf, tau, trips):
+    """Where the next run starts VOUT for an equilibrium v_inf: (vstart, towards, reason)."""
+    low, high = trips.low, trips.high
+    if low < v_inf < high:
+        if min(v_inf - low, high - v_inf) > INSIDE_MARGIN:
+            return v_inf, None, "start at V_inf"
+        # too close to an edge for a trajectory that would meet it; the ripple decides there
+        return v_inf, None, "start at V_inf by an edge"
+    trip = low if v_inf <= low else high
+    start = trajectory_start(v_inf, trip, tau)
+    # The path starts inside the trip point that it meets, and a fast output
+    # pole must not push it back beyond the other one.
+    if trip == low:
+        start = min(start, high - INSIDE_MARGIN)
+    else:
+        start = max(start, low + INSIDE_MARGIN)
+    side = "low" if trip == low else "high"
+    return start, side, f"start {LEAD_SECONDS * 1e6:.1f} us before {side} trip"
+
+
 def decide(record, trips, previous_v_inf, restarts, runs=1, towards=None):
     """Next run's PRESET and VOUT, or done when the held code and V_inf have settled.
 
     restarts counts the runs that moved VOUT ahead; a run that only goes on
-    from where the counting loop stood counts towards runs alone. towards names
-    the trip point ('low' or 'high') that this run started 0.5 us ahead of.
+    from where the counting loop stood counts towards runs alone.
 
-    A V_inf beyond a trip point is accepted only from a run that started on the
-    path to that trip point, with V_inf at most 1 mV beyond it and neither
-    comparator flag set at any edge of the run: VOUT met the edge as in a slow
-    drift and the sample's comparators did not trip. The trip ramp has no
-    ripple and steps 0.5 mV a cycle, so within the bench's 1 mV the loop's own
-    decision stands; a held code with a flag set is a counter that ignored it.
+    An equilibrium past a trip point of the ramp is never taken on trust. The
+    ramp has no ripple, while the loop's comparators decide on VOUT with its
+    ripple, so a held code may stay held a little past the ramp's trip point.
+    Such a point (at most 1 mV past, the code held and neither flag set) goes
+    on with VOUT at its equilibrium, and it is settled only when VOUT has been
+    within 0.1 mV of it over the judged cycles with neither flag set.
     """
     if record.v_inf is None or record.held_cycles < MIN_PROJECTION_CYCLES:
         if runs >= MAX_RUNS:
@@ -146,55 +260,67 @@ def decide(record, trips, previous_v_inf, restarts, runs=1, towards=None):
         return Decision(False, record.count_end, record.vout_end, "code still moving, run continues", goes_on=True)
 
     moved = abs(record.v_inf - previous_v_inf)
-    inside = trips.low < record.v_inf < trips.high
-    beyond = None if inside else ("low" if record.v_inf <= trips.low else "high")
-    held = (record.code_held_through and record.code_end == record.preset and moved < CONVERGED
+    held = (record.code_held_through and record.code_end == record.preset
             and record.held_cycles >= loopmeas.HOLD_CYCLES)
-    if held and inside:
-        return Decision(True, record.code_end, record.vout_end, f"settled, V_inf moved {1e3 * moved:.2f} mV")
-    edge = trips.low if beyond == "low" else trips.high
-    if (held and towards is not None and beyond == towards and not record.flagged
-            and abs(record.v_inf - edge) <= INSIDE_MARGIN):
-        return Decision(True, record.code_end, record.vout_end,
-                        f"settled at the {beyond} trip point: V_inf {1e3 * abs(record.v_inf - edge):.2f} mV beyond it, "
-                        f"the code held on the path to it, V_inf moved {1e3 * moved:.2f} mV")
-    if restarts >= MAX_RESTARTS or runs >= MAX_RUNS:
-        return Decision(True, record.code_end, record.vout_end, "not settled after the last restart")
-
     low, high = trips.low, trips.high
     if low < record.v_inf < high:
-        inside = min(record.v_inf - low, high - record.v_inf)
-        if inside > INSIDE_MARGIN:
-            return Decision(False, record.code_end, record.v_inf, "start at V_inf")
-        # too close to an edge for a trajectory that would meet it; the ripple decides there
-        return Decision(False, record.code_end, record.v_inf, "start at V_inf by an edge")
-
-    trip = low if record.v_inf <= low else high
-    start = trajectory_start(record.v_inf, trip, record.tau)
-    # The path starts inside the trip point that it meets, and a fast output
-    # pole must not push it back beyond the other one.
-    if trip == low:
-        start = min(start, high - INSIDE_MARGIN)
+        # VOUT within 1 mV of the equilibrium over the judged cycles, so the
+        # projection's own error (that of G times the distance) is small
+        distance = abs(record.v_inf - record.vout_mean)
+        if held and distance < CONVERGED:
+            return Decision(True, record.code_end, record.vout_end,
+                            f"settled, VOUT {1e3 * distance:.2f} mV from V_inf, which moved {1e3 * moved:.2f} mV")
+        past = None
     else:
-        start = max(start, low + INSIDE_MARGIN)
-    side = "low" if trip == low else "high"
-    return Decision(False, record.code_end, start, f"start {LEAD_SECONDS * 1e6:.1f} us before {side} trip", side)
+        side = "low" if record.v_inf <= low else "high"
+        past = (side, abs(record.v_inf - (low if side == "low" else high)))
+    if past and past[1] <= INSIDE_MARGIN and held and not record.flagged:
+        side, distance = past
+        if abs(record.v_inf - record.vout_mean) <= AT_EQUILIBRIUM:
+            return Decision(True, record.code_end, record.vout_end,
+                            f"settled at its equilibrium {1e3 * distance:.2f} mV past the ramp's {side} trip point, "
+                            f"VOUT within {1e3 * AT_EQUILIBRIUM:.1f} mV of it and neither flag set")
+        if restarts >= MAX_RESTARTS or runs >= MAX_RUNS:
+            return Decision(True, record.code_end, record.vout_end, "not settled after the last restart")
+        return Decision(False, record.code_end, record.v_inf,
+                        f"held {1e3 * distance:.2f} mV past the {side} trip point, go on at V_inf", side)
+    if restarts >= MAX_RESTARTS or runs >= MAX_RUNS:
+        return Decision(True, record.code_end, record.vout_end, "not settled after the last restart")
+    vstart, side, reason = start_for(record.v_inf, record.tau, trips)
+    return Decision(False, record.code_end, vstart, reason, side)
 
 
 # trip points
 
-def trip_ramp():
-    """PWL points of the forcing source: up across the high edge, then down across the low one."""
-    high_from, high_to = VREF + WINDOW_HALF - TRIP_SPAN, VREF + WINDOW_HALF + TRIP_SPAN
-    low_from, low_to = VREF - WINDOW_HALF + TRIP_SPAN, VREF - WINDOW_HALF - TRIP_SPAN
-    ramp = 2 * TRIP_SPAN / TRIP_STEP * PERIOD
-    switch = TRIP_START + ramp
-    points = [(0.0, high_from), (TRIP_START, high_from), (switch, high_to),
-              (switch + 2e-9, low_from), (switch + 2e-9 + ramp, low_to)]
-    return points, switch, switch + 2e-9 + ramp
+def trip_ramp(high, low, step, hold, low_hold=None):
+    """PWL points of the forcing source: held, up across the high edge, then held and down across the low one.
+
+    high and low are (from, to) pairs of VOUT. Returns the points, the time at
+    which the high ramp ends and the end of the low one.
+    """
+    low_hold = hold if low_hold is None else low_hold
+    high_ramp = abs(high[1] - high[0]) / step * PERIOD
+    low_ramp = abs(low[1] - low[0]) / step * PERIOD
+    switch = hold + high_ramp
+    low_start = switch + 2e-9 + low_hold
+    stop = low_start + low_ramp
+    points = [(0.0, high[0]), (hold, high[0]), (switch, high[1]), (switch + 2e-9, low[0]),
+              (low_start, low[0]), (stop, low[1])]
+    return points, switch, stop
 
 
-def trip_points(table, vdd, switch):
+def coarse_ramp():
+    high_edge, low_edge = VREF + WINDOW_HALF, VREF - WINDOW_HALF
+    return trip_ramp((high_edge - TRIP_SPAN, high_edge + TRIP_SPAN), (low_edge + TRIP_SPAN, low_edge - TRIP_SPAN),
+                     TRIP_STEP, TRIP_START, 0.0)
+
+
+def fine_ramp(coarse, inside=FINE_INSIDE, past=FINE_PAST, step=FINE_STEP):
+    return trip_ramp((coarse.high - inside, coarse.high + past), (coarse.low + inside, coarse.low - past),
+                     step, FINE_HOLD)
+
+
+def trip_points(table, vdd, switch, span=TRIP_SPAN):
     """VOUT at the decision edge of the first cycle that sets ABOVE (before switch) or BELOW (after)."""
     time = table["time"]
     vout = loopmeas.need(table, "vout")
@@ -202,60 +328,96 @@ def trip_points(table, vdd, switch):
     rises = loopmeas.rising_edges(time, clock, vdd / 2)
     falls = loopmeas.falling_edges(time, clock, vdd / 2)
     found = {}
-    for flag, first, last in (("above", TRIP_START, switch), ("below", switch + 5e-9, time[-1])):
+    for flag, first, last in (("above", 0.0, switch), ("below", switch + 5e-9, time[-1])):
         level = loopmeas.need(table, flag)
-        for fall in falls[(falls > first) & (falls < last)]:
+        window = falls[(falls > first) & (falls < last)]
+        for index, fall in enumerate(window):
             if np.interp(fall - 0.5e-9, time, level) > vdd / 2:
                 decided = rises[rises < fall]
-                if len(decided) == 0:
-                    break
+                if len(decided) == 0 or index == 0:
+                    raise MeasureError(f"{flag.upper()} set from the start of its ramp, the trip point lies before it")
                 found[flag] = float(np.interp(decided[-1], time, vout))
                 break
         if flag not in found:
-            raise MeasureError(f"{flag.upper()} never set on its ramp, the trip point lies beyond {1e3 * TRIP_SPAN:.0f} mV")
+            raise MeasureError(f"{flag.upper()} never set on its ramp, the trip point lies beyond {1e3 * span:.1f} mV")
     if not found["below"] < found["above"]:
         raise MeasureError("trip points reversed")
     return Trips(low=found["below"], high=found["above"])
 
 
-def trips_key(header_text, netlist_text):
-    """Key of a sample's trip points: the header without its VIN and load, the cells, the deck and the ramp.
-
-    The trip ramp holds the array off and forces VOUT through 1 ohm, with the
-    load current returned to VOUT by a source beside the load, so only the
-    comparators, the clocking and their supply decide it: the four regulation
-    points of one corner and sample share their trip points, whichever of them
-    ramps first.
-    """
+def point_key(header_text, netlist_text, dropped, parts):
+    """Key of a record shared by the points of one corner and sample: the header without
+    the parameters in dropped, the cells and the given parts (decks, ramps)."""
+    names = "|".join(dropped)
     kept = [line for line in header_text.splitlines()
-            if not line.startswith("*") and not re.match(r"^\.param\s+(vin|iload)\s*=", line, re.IGNORECASE)]
+            if not line.startswith("*") and not re.match(rf"^\.param\s+({names})\s*=", line, re.IGNORECASE)]
     digest = hashlib.sha256()
-    for part in ("\n".join(kept), netlist_text, DECK.read_text(), repr(trip_ramp())):
+    for part in ("\n".join(kept), netlist_text, *parts):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()[:20]
 
 
-def shared_trips(store, key, find):
-    """Trip points from store under key, found once by find() while the others wait."""
+def trips_key(header_text, netlist_text):
+    """The trip ramps force VOUT with the array at rest, so VIN and the load do not enter."""
+    return point_key(header_text, netlist_text, ("vin", "iload"),
+                     (TRIP_DECK.read_text(), repr(coarse_ramp()), repr(fine_ramp(Trips(0.0, 0.0)))))
+
+
+def array_key(header_text, netlist_text):
+    return point_key(header_text, netlist_text, ("iload",), (ARRAY_DECK.read_text(),))
+
+
+def shared(store, key, find):
+    """Named figures from store under key, found once by find() while the others wait.
+
+    Returns the figures and whether they were read from an earlier record.
+    """
     store.mkdir(parents=True, exist_ok=True)
     record = store / f"{key}.txt"
     with open(store / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if record.exists():
-            numbers = re.findall(r"^(low|high) = (\S+)$", record.read_text(), re.MULTILINE)
-            values = dict(numbers)
-            if set(values) != {"low", "high"}:
-                raise MeasureError(f"garbled trip record {record}")
-            return Trips(low=float(values["low"]), high=float(values["high"])), True
-        trips = find()
-        record.write_text(f"low = {trips.low!r}\nhigh = {trips.high!r}\n")
-        return trips, False
+            values = {}
+            for line in record.read_text().splitlines():
+                match = re.fullmatch(r"(\w+) = (\S+)", line)
+                if not match:
+                    raise MeasureError(f"garbled line in {record}: {line[:60]}")
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise MeasureError(f"garbled number in {record}: {line[:60]}") from None
+            return values, True
+        values = find()
+        record.write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()))
+        return values, False
+
+
+def shared_trips(store, key, find):
+    """Trip points from store under key, found once by find() while the others wait."""
+    values, reused = shared(store, key, lambda: vars(find()))
+    if set(values) != {"low", "high"}:
+        raise MeasureError(f"garbled trip record under {key}")
+    return Trips(low=values["low"], high=values["high"]), reused
+
+
+def fit_values(fit):
+    values = {"unit_cap": fit.unit_cap, "rest_g": fit.rest[0], "rest_i": fit.rest[1]}
+    for k, (g_k, i_k) in enumerate(fit.segments):
+        values[f"g{k}"] = g_k
+        values[f"i{k}"] = i_k
+    return values
+
+
+def fit_from(values):
+    names = {"unit_cap", "rest_g", "rest_i"} | {f"{kind}{k}" for kind in "gi" for k in range(SEGMENTS)}
+    if set(values) != names:
+        raise MeasureError("garbled array record")
+    return ArrayFit(segments=[(values[f"g{k}"], values[f"i{k}"]) for k in range(SEGMENTS)],
+                    rest=(values["rest_g"], values["rest_i"]), unit_cap=values["unit_cap"])
 
 
 # the counter's count under a flag (rtl/gaubrel_counter.sv)
-
-CODE_MAX = 127
 
 
 def counter_step(count, rate, above, below):
@@ -316,8 +478,9 @@ def approach_code(own, approach):
     return min(CODE_MAX, max(1, code))
 
 
-def summarize(table, settings, preset):
+def summarize(table, settings, preset, fit):
     vdd = loopmeas.setting(settings, "vdd")
+    vstart = loopmeas.setting(settings, "vstart")
     treset = loopmeas.setting(settings, "treset")
     time = table["time"]
     vout = loopmeas.need(table, "vout")
@@ -343,22 +506,25 @@ def summarize(table, settings, preset):
         count_end = follow_count(table, vdd, edges[resting[-1]], int(codes[resting[-1]]))
     else:
         count_end = follow_count(table, vdd, treset, preset)
-    v_inf = tau = vout_mean = delivered = None
+    v_inf = tau = vout_mean = None
+    decision_offset = 0.0
     if held >= MIN_PROJECTION_CYCLES:
         tail = edges[-min(held, loopmeas.HOLD_CYCLES + 1):]
-        iload, cload = loopmeas.setting(settings, "iload"), loopmeas.setting(settings, "cload")
-        v_inf, tau = project(time, vout, tail, loopmeas.setting(settings, "vin"), iload, cload)
+        conductance, _ = fit.line(code_end)
+        v_inf, tau = project(time, vout, tail[0], tail[-1], conductance, loopmeas.setting(settings, "cload"))
         vout_mean = loopmeas.mean_over(time, vout, tail[0], tail[-1])
-        slope = (np.interp(tail[-1], time, vout) - np.interp(tail[0], time, vout)) / (tail[-1] - tail[0])
-        delivered = iload + cload * slope
+        decision_offset = float(np.mean(np.interp(tail[:-1], time, vout))) - vout_mean
+    first = loopmeas.clock_edges(table, vdd)[:START_CYCLES + 1]
+    start_offset = loopmeas.mean_over(time, vout, first[0], first[-1]) - vstart
     # a comparator flag at any decision edge of the run
     flags = [np.interp(edges - 0.5e-9, time, loopmeas.need(table, name)) > vdd / 2 for name in ("above", "below")]
-    flagged = bool(np.any(flags[0] | flags[1]))
+    flag_edges = int(np.count_nonzero(flags[0] | flags[1]))
     return RunRecord(preset=preset, vstart=float(vout[0]), code_end=code_end, count_end=count_end,
                      held_cycles=held,
                      code_held_through=bool(np.all(codes == preset)),
                      vout_end=float(vout[-1]), v_inf=v_inf, tau=tau,
-                     vout_mean=vout_mean, delivered=delivered, flagged=flagged)
+                     vout_mean=vout_mean, flagged=flag_edges > 0, flag_edges=flag_edges,
+                     decision_offset=decision_offset, start_offset=start_offset)
 
 
 # decks and ngspice
@@ -369,6 +535,26 @@ def header_params(header):
         if line.lower().startswith(".param"):
             names.update(re.findall(r"([A-Za-z_]\w*)\s*=", line))
     return names
+
+
+def header_value(text, name):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"the header sets no {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"the header's {name} is not a number: {match.group(1)}") from None
+
+
+def deck_value(name, deck=DECK):
+    """A number that the regulation deck sets on its .param lines, such as cload."""
+    import model_bench
+
+    match = re.search(rf"^\.param\b.*\b{name}=(\S+)", deck.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"{deck.name} sets no {name}")
+    return model_bench.spice_number(match.group(1))
 
 
 def inline(lines):
@@ -384,8 +570,8 @@ def inline(lines):
     return out
 
 
-def write_deck(folder, header, netlist, params, extra=()):
-    lines = DECK.read_text().splitlines()
+def write_deck(folder, header, netlist, params, extra=(), deck=DECK):
+    lines = deck.read_text().splitlines()
     body = inline(lines[1:])
     tran = next(index for index, line in enumerate(body) if line.lower().startswith(".tran"))
     body[tran:tran] = list(extra)
@@ -397,14 +583,116 @@ def write_deck(folder, header, netlist, params, extra=()):
     (folder / "run.sp").write_text("\n".join(text) + "\n")
 
 
-def simulate(folder):
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(folder):
+    """ngspice on folder/run.sp; its log text, which must hold no error."""
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text(errors="replace")
     if status != 0 or re.search(r"^(error|.*fatal)|timestep too small", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"ngspice failed in {folder}, see run.log")
+    return text
+
+
+def simulate(folder):
+    run_ngspice(folder)
     return loopmeas.read_table(folder / "loop.txt"), loopmeas.read_settings(folder / "run.log")
+
+
+def forcing(points):
+    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return f"VFORCE force_source 0 pwl({pwl})"
+
+
+def ramp_run(folder, header, netlist, points, stop):
+    """One ramp of the trip bench. A run that stops on a time step too small
+    is run again at a relative tolerance of 1e-4, which the kit's MOS models
+    need at some mismatch samples."""
+    write_deck(folder, header, netlist, {"tstop": stop}, [forcing(points)], TRIP_DECK)
+    try:
+        return simulate(folder)
+    except MeasureError:
+        if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
+            raise
+    print(f"settle: {folder.name} stopped on a time step too small, run again with reltol=1e-4", file=sys.stderr)
+    write_deck(folder, header, netlist, {"tstop": stop}, [forcing(points), ".options reltol=1e-4"], TRIP_DECK)
+    return simulate(folder)
+
+
+def find_trips(work, header, netlist):
+    """The sample's own trip points on the short comparator bench: a coarse ramp, then a fine one."""
+    points, switch, stop = coarse_ramp()
+    table, settings = ramp_run(work / "trips_coarse", header, netlist, points, stop)
+    vdd = loopmeas.setting(settings, "vdd")
+    coarse = trip_points(table, vdd, switch)
+    points, switch, stop = fine_ramp(coarse)
+    table, _ = ramp_run(work / "trips_fine", header, netlist, points, stop)
+    return trip_points(table, vdd, switch, FINE_INSIDE)
+
+
+def loop_trips(work, header, netlist, params, trips, span=1e-3):
+    """Trip points of the whole loop on a fine ramp across the given ones, the array off and the load returned."""
+    points, switch, stop = fine_ramp(trips, span, span)
+    folder = work / "trips_loop"
+    write_deck(folder, header, netlist, params(iload=0, preset_given=0, vstart=points[0][1], trecord=stop),
+               [forcing(points), "RFORCE force_source vout 1", "INOLOAD 0 vout {iload}"])
+    table, settings = simulate(folder)
+    return trip_points(table, loopmeas.setting(settings, "vdd"), switch, span)
+
+
+def measure_code(work, header, netlist, code, centre, span=10e-3):
+    folder = work / f"code{code}"
+    write_deck(folder, header, netlist,
+               {"code": code, "vlow": centre - span, "vhigh": centre + span, "cload": deck_value("cload")},
+               deck=CODE_DECK)
+    return code_line(run_ngspice(folder))
+
+
+def find_array(work, header, netlist):
+    """Each segment alone at VOUT 0.48 and 0.52 V (the model's array deck), and the unit capacitance."""
+    import model_bench
+
+    folder = work / "array"
+    model_bench.write_deck(folder, ARRAY_DECK, header, netlist,
+                           extra=[".meas tran bench_co param='0.25p * cap_carea / 1.5f'"])
+    text, _ = model_bench.simulate(folder)
+    segments, rest = model_bench.segment_lines(model_bench.read_windows(text))
+    unit_cap = loopmeas.setting(loopmeas.read_settings(folder / "run.log"), "co")
+    return fit_values(ArrayFit(segments=segments, rest=rest, unit_cap=unit_cap))
+
+
+def noise_values(work, header, netlist):
+    import comparator_noise
+
+    try:
+        sigma_high, sigma_low = comparator_noise.sigma_for(header, netlist, work / "noise")
+    except comparator_noise.NoiseError as error:
+        raise MeasureError(f"comparator noise: {error}") from None
+    return {"sigma_high": sigma_high, "sigma_low": sigma_low}
+
+
+def noise_figures(record, trips, sigmas):
+    """Margin of the held point to each trip point in units of the comparator's noise, and what it gives."""
+    import comparator_noise
+
+    sigma_high, sigma_low = sigmas
+    at_decision = record.v_inf + record.decision_offset
+    try:
+        margin_high = comparator_noise.margin_sigma(trips.high - at_decision, sigma_high)
+        margin_low = comparator_noise.margin_sigma(at_decision - trips.low, sigma_low)
+        # logarithms, because a point 20 mV from both edges has a probability that underflows
+        probability = comparator_noise.log10_trip_probability(margin_high, margin_low)
+    except comparator_noise.NoiseError as error:
+        raise MeasureError(f"comparator noise: {error}") from None
+    return {"noise_sigma_high_mv": 1e3 * sigma_high, "noise_sigma_low_mv": 1e3 * sigma_low,
+            "noise_margin_high_sigma": margin_high, "noise_margin_low_sigma": margin_low,
+            "noise_trip_log10_probability": probability,
+            "noise_trip_interval_log10_s": math.log10(PERIOD) - probability}
 
 
 def main():
@@ -416,57 +704,77 @@ def main():
         return 2
     work = Path(work)
     defined = header_params(header)
+    header_text, netlist_text = Path(header).read_text(), Path(netlist).read_text()
+    store = work.parent / "shared"
 
     def params(**values):
         if "iload" in defined:
             values.pop("iload")
         return values
 
+    def note(reused, what, key):
+        if reused:
+            print(f"settle: {what} of {key} read from the record of this corner and sample", file=sys.stderr)
+
     try:
-        # trip points, array off, VOUT forced through 1 ohm and the load returned
-        # (the header may set the point's load, which the ramp must not carry)
-        def find_trips():
-            points, switch, stop = trip_ramp()
-            pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-            folder = work / "trips"
-            write_deck(folder, header, netlist, params(iload=0, preset_given=0, vstart=points[0][1],
-                                                       trecord=stop),
-                       [f"VFORCE force_source 0 pwl({pwl})", "RFORCE force_source vout 1",
-                        "INOLOAD 0 vout {iload}"])
-            table, settings = simulate(folder)
-            return trip_points(table, loopmeas.setting(settings, "vdd"), switch)
-
-        key = trips_key(Path(header).read_text(), Path(netlist).read_text())
-        trips, shared = shared_trips(work.parent / "shared_trips", key, find_trips)
-        if shared:
-            print(f"settle: trip points of {key} read from the record of this corner and sample", file=sys.stderr)
-        print(f"trip_low_mv = {1e3 * (trips.low - VREF):.4g}")
-        print(f"trip_high_mv = {1e3 * (trips.high - VREF):.4g}")
-
-        preset, vstart, previous, earlier = -1, VREF, VREF, None
         approach = os.environ.get("GAUBREL_APPROACH", "")
         if approach:
             approach_code(0, approach)  # a wrong name fails before any simulation
-            probe = work / "run_code"
-            write_deck(probe, header, netlist, params(iload=iload, preset_given=-1, vstart=VREF, trecord=1e-9))
-            _, settings = simulate(probe)
-            preset = approach_code(int(round(loopmeas.setting(settings, "preset"))), approach)
+
+        # the sample's trip points, its array and its comparators' noise, shared by its points
+        key = trips_key(header_text, netlist_text)
+        trips, reused = shared_trips(store, key, lambda: find_trips(work, header, netlist))
+        note(reused, "trip points", key)
+        print(f"trip_low_mv = {1e3 * (trips.low - VREF):.4g}")
+        print(f"trip_high_mv = {1e3 * (trips.high - VREF):.4g}")
+        if os.environ.get("GAUBREL_TRIP_CHECK"):
+            loop = loop_trips(work, header, netlist, params, trips)
+            print(f"loop_trip_low_mv = {1e3 * (loop.low - VREF):.4g}")
+            print(f"loop_trip_high_mv = {1e3 * (loop.high - VREF):.4g}")
+            print(f"trip_difference_mv = {1e3 * max(abs(loop.low - trips.low), abs(loop.high - trips.high)):.4g}")
+            return 0
+        key = array_key(header_text, netlist_text)
+        values, reused = shared(store, key, lambda: find_array(work, header, netlist))
+        note(reused, "array figures", key)
+        fit = fit_from(values)
+        key = point_key(header_text, netlist_text, ("vin", "iload"), (NOISE_DECK.read_text(),))
+        values, reused = shared(store, key, lambda: noise_values(work, header, netlist))
+        note(reused, "comparator noise", key)
+        sigmas = (values["sigma_high"], values["sigma_low"])
+
+        vin = header_value(header_text, "vin")
+        own = own_code(fit, vin, iload)
+        towards = None
+        if approach:
+            preset, vstart, previous = approach_code(own, approach), VREF, VREF
+        else:
+            # the segments' sum picks the code, its segments switching together then give its equilibrium
+            preset, previous, _ = predict(fit, own, vin, iload, trips)
+            print(f"settle: own code {own}, predicted code {preset} with V_inf {1e3 * previous:.2f} mV "
+                  f"from the segments", file=sys.stderr)
+            for _ in range(REFINEMENTS):
+                fit.codes[preset] = measure_code(work, header, netlist, preset, previous)
+                code, previous, conductance = predict(fit, preset, vin, iload, trips)
+                print(f"settle: code {preset} measured, predicted code {code} with V_inf {1e3 * previous:.2f} mV",
+                      file=sys.stderr)
+                if code == preset:
+                    break
+                preset = code
+            vstart, towards, _ = start_for(previous, deck_value("cload") / conductance, trips)
         restarts = runs = 0
-        towards, goes_on = None, False
+        goes_on = False
         while True:
             folder = work / f"run{runs}"
             write_deck(folder, header, netlist, params(iload=iload, preset_given=preset, vstart=vstart,
                                                        trecord=CONTINUE_SECONDS if goes_on else RUN_SECONDS))
             table, settings = simulate(folder)
-            preset = int(round(loopmeas.setting(settings, "preset")))
-            record = secant(summarize(table, settings, preset), earlier,
-                            loopmeas.setting(settings, "iload"), loopmeas.setting(settings, "cload"))
-            earlier = record
+            record = summarize(table, settings, preset, fit)
             runs += 1
             decision = decide(record, trips, previous, restarts, runs, towards)
             v_inf = "none" if record.v_inf is None else f"{1e3 * record.v_inf:.2f} mV"
             print(f"settle: run {runs - 1} preset {preset} start {1e3 * record.vstart:.2f} mV, "
-                  f"code {record.code_end} held {record.held_cycles} cycles, V_inf {v_inf}: {decision.reason}",
+                  f"code {record.code_end} held {record.held_cycles} cycles, flags at {record.flag_edges} edges, "
+                  f"V_inf {v_inf}: {decision.reason}",
                   file=sys.stderr)
             if decision.done:
                 break
@@ -475,14 +783,23 @@ def main():
             if decision.vstart != record.vout_end:
                 restarts += 1
             preset, vstart, towards, goes_on = decision.preset, decision.vstart, decision.towards, decision.goes_on
+            if not goes_on:
+                # The deck's start puts VOUT at the top of its ripple by a
+                # sawtooth's half, which the real ripple does not quite keep,
+                # so the offset that this run showed at its start is taken off.
+                vstart -= record.start_offset
 
-        figures = loopmeas.regulation(table, settings, loopmeas.counter_current(table, settings))
+        conductance, _ = fit.line(record.code_end)
+        figures = loopmeas.regulation(table, settings, loopmeas.counter_current(table, settings), conductance)
+        if record.v_inf is not None:
+            figures.update(noise_figures(record, trips, sigmas))
     except MeasureError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
 
     figures["restarts"] = restarts
     figures["runs"] = runs
+    figures["cpu_s"] = child_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if not decision.reason.startswith("settled"):

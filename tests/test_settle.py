@@ -36,50 +36,116 @@ def exponential(final, start, cycles=50, ripple=0.0):
 @pytest.mark.parametrize("final,start", [(0.4683, 0.5), (0.5247, 0.49), (0.503, 0.503), (0.51, 0.48)])
 def test_projection_gives_final_value(final, start):
     time, vout, edges, tau = exponential(final, start, ripple=2e-3)
-    projected, projected_tau = settle.project(time, vout, edges, VIN, ILOAD, CLOAD)
+    projected, projected_tau = settle.project(time, vout, edges[0], edges[-1], ILOAD / (VIN - final), CLOAD)
     assert projected == pytest.approx(final, abs=0.2e-3)
-    assert projected_tau == pytest.approx(tau, rel=0.05)
+    assert projected_tau == pytest.approx(tau, rel=1e-9)
 
 
 def test_projection_sign_of_drift():
     # a drift up projects above the mean, a drift down below it
-    up = exponential(0.52, 0.50)
-    down = exponential(0.48, 0.50)
-    assert settle.project(*up[:3], VIN, ILOAD, CLOAD)[0] > np.mean(up[1])
-    assert settle.project(*down[:3], VIN, ILOAD, CLOAD)[0] < np.mean(down[1])
+    for final in (0.52, 0.48):
+        time, vout, edges, _ = exponential(final, 0.50)
+        projected, _ = settle.project(time, vout, edges[0], edges[-1], ILOAD / (VIN - final), CLOAD)
+        assert (projected - np.mean(vout)) * (final - 0.5) > 0
 
 
-def test_projection_with_offset_current_closes_in():
-    # gate charge adds a current that G (VIN - VOUT) leaves out; the projection
-    # then lands between the mean and the final value, on the right side
-    conductance, offset = 0.9e-3, 20e-6
-    final = VIN - (ILOAD - offset) / conductance
-    tau = CLOAD / conductance
-    time = np.arange(0, 50 * PERIOD + 1e-12, PERIOD / 200)
-    vout = final + (0.5 - final) * np.exp(-time / tau)
-    edges = np.arange(0, 50 * PERIOD + 1e-12, PERIOD)
-    projected, _ = settle.project(time, vout, edges, VIN, ILOAD, CLOAD)
-    assert np.mean(vout) < projected < final + 0.2e-3
-    assert final - projected < 0.5 * (final - np.mean(vout))
+def test_projection_error_scales_with_conductance_error():
+    # G 10% high shortens C/G by a tenth: the projection falls short by about
+    # a tenth of the distance still to go, on the right side
+    final, start = 0.47, 0.50
+    time, vout, edges, _ = exponential(final, start)
+    exact = settle.project(time, vout, edges[0], edges[-1], ILOAD / (VIN - final), CLOAD)[0]
+    high = settle.project(time, vout, edges[0], edges[-1], 1.1 * ILOAD / (VIN - final), CLOAD)[0]
+    mean = settle.loopmeas.mean_over(time, vout, edges[0], edges[-1])
+    assert exact == pytest.approx(final, abs=0.05e-3)
+    assert high > final
+    assert high - final == pytest.approx((mean - final) / 11, rel=0.05)
 
 
-def test_projection_refuses_no_current():
+def test_projection_refuses_no_conductance():
     time, vout, edges, _ = exponential(0.47, 0.50)
     with pytest.raises(loopmeas.MeasureError):
-        settle.project(time, vout, edges, VIN, 0.0, CLOAD)
+        settle.project(time, vout, edges[0], edges[-1], 0.0, CLOAD)
+
+
+# prediction from the array bench
+
+# a unit of 56 uS with 0.5 uA of gate charge, binary segments, a small rest current
+FIT = settle.ArrayFit(segments=[(2 ** k * 56e-6, 2 ** k * 0.5e-6) for k in range(7)], rest=(1e-8, 5e-9),
+                      unit_cap=0.25e-12)
+
+
+def test_array_line_adds_the_enabled_segments():
+    conductance, offset = FIT.line(0b1011)
+    assert conductance == pytest.approx(11 * 56e-6 + 1e-8)
+    assert offset == pytest.approx(11 * 0.5e-6 + 5e-9)
+
+
+def test_equilibrium_of_a_code():
+    # code 11 at VIN 0.8 V, 0.2 mA: 616 uS delivers (0.2 mA - 5.5 uA) over 315.8 mV
+    v_inf, conductance = settle.equilibrium(FIT, 11, 0.8, 0.2e-3)
+    expected = 0.8 - 0.5 * 0.2e-3 - (0.2e-3 - 11 * 0.5e-6 - 5e-9) / (11 * 56e-6 + 1e-8)
+    assert v_inf == pytest.approx(expected, abs=1e-9)
+    assert conductance == pytest.approx(11 * 56e-6 + 1e-8)
+
+
+def test_own_code_from_the_unit_capacitance():
+    # 0.2 mA at VIN 0.8 V with 4 Co / T = 50 uS a unit: 13.3 units
+    assert settle.own_code(FIT, 0.8, 0.2e-3) == 13
+    assert settle.own_code(FIT, 0.7, 1e-3) == 100
+
+
+@pytest.mark.parametrize("own", [13, 8, 11])
+def test_prediction_walks_to_the_first_code_inside(own):
+    trips = settle.Trips(low=0.4795, high=0.5198)
+    code, v_inf, conductance = settle.predict(FIT, own, 0.8, 0.2e-3, trips)
+    assert trips.low < v_inf < trips.high
+    assert v_inf == pytest.approx(settle.equilibrium(FIT, code, 0.8, 0.2e-3)[0])
+    # from above the walk stops at the highest code inside, from below at the lowest
+    inside = [c for c in range(1, 40) if trips.low < settle.equilibrium(FIT, c, 0.8, 0.2e-3)[0] < trips.high]
+    assert code == (max(inside) if own > max(inside) else min(inside) if own < min(inside) else own)
+
+
+def test_prediction_without_a_code_inside_returns_the_last_tried():
+    trips = settle.Trips(low=0.4995, high=0.5005)
+    code, v_inf, _ = settle.predict(FIT, 13, 0.8, 0.2e-3, trips)
+    assert v_inf <= trips.low or v_inf >= trips.high
+
+
+def test_array_record_round_trip_and_garbled(tmp_path):
+    values = settle.fit_values(FIT)
+    assert settle.fit_from(values) == FIT
+    del values["g3"]
+    with pytest.raises(settle.MeasureError):
+        settle.fit_from(values)
+
+
+def test_header_value_missing_or_garbled():
+    assert settle.header_value(".param vin=0.8\n", "vin") == 0.8
+    with pytest.raises(settle.MeasureError):
+        settle.header_value(".param vdd=1.2\n", "vin")
+    with pytest.raises(settle.MeasureError):
+        settle.header_value(".param vin=high\n", "vin")
+
+
+def test_deck_value_reads_the_load_capacitor():
+    assert settle.deck_value("cload") == pytest.approx(5e-9)
+    with pytest.raises(settle.MeasureError):
+        settle.deck_value("nosuchparameter")
 
 
 # restart rule
 
 def record(v_inf, preset=11, code=11, held=50, through=True, tau=3e-6, vout_end=0.5, count=None,
-           vout_mean=None, delivered=None, flagged=False):
+           vout_mean=None, flagged=False):
     return settle.RunRecord(preset=preset, vstart=0.5, code_end=code, count_end=code if count is None else count,
                             held_cycles=held, code_held_through=through, vout_end=vout_end,
-                            v_inf=v_inf, tau=tau, vout_mean=vout_mean, delivered=delivered, flagged=flagged)
+                            v_inf=v_inf, tau=tau, vout_mean=v_inf if vout_mean is None else vout_mean,
+                            flagged=flagged)
 
 
 def test_inside_starts_at_equilibrium():
-    decision = settle.decide(record(0.5100), TRIPS, previous_v_inf=0.5, restarts=0)
+    decision = settle.decide(record(0.5100, vout_mean=0.5030), TRIPS, previous_v_inf=0.5, restarts=0)
     assert not decision.done
     assert decision.vstart == pytest.approx(0.5100)
     assert decision.preset == 11
@@ -111,9 +177,17 @@ def test_settled_when_code_holds_and_equilibrium_stays():
     assert decision.done and decision.reason.startswith("settled")
 
 
-def test_not_settled_when_equilibrium_moves():
-    decision = settle.decide(record(0.5042), TRIPS, previous_v_inf=0.5020, restarts=1)
+def test_not_settled_while_vout_is_far_from_its_equilibrium():
+    # the code held but VOUT was still 2.2 mV from V_inf over the judged cycles
+    decision = settle.decide(record(0.5042, vout_mean=0.5020), TRIPS, previous_v_inf=0.5020, restarts=1)
     assert not decision.done
+    assert decision.vstart == pytest.approx(0.5042)
+
+
+def test_first_run_close_to_its_equilibrium_settles():
+    # started 1.2 mV off at 1 mA, VOUT ended its judged cycles 0.4 mV from V_inf
+    decision = settle.decide(record(0.5044, vout_mean=0.5048), TRIPS, previous_v_inf=0.5056, restarts=0)
+    assert decision.done and decision.reason.startswith("settled, VOUT 0.40 mV from V_inf")
 
 
 def test_code_changed_in_last_run_restarts_with_new_code():
@@ -134,14 +208,15 @@ def test_moving_code_continues_from_count():
 
 
 def test_gives_up_after_last_restart():
-    decision = settle.decide(record(0.5042), TRIPS, previous_v_inf=0.5020, restarts=settle.MAX_RESTARTS)
+    decision = settle.decide(record(0.5042, vout_mean=0.5020), TRIPS, previous_v_inf=0.5020,
+                             restarts=settle.MAX_RESTARTS)
     assert decision.done and not decision.reason.startswith("settled")
 
 
 # trip points
 
-def trip_table(low_trip, high_trip):
-    points, switch, stop = settle.trip_ramp()
+def trip_table(low_trip, high_trip, ramp=None):
+    points, switch, stop = ramp or settle.coarse_ramp()
     time = np.arange(0, stop, 0.1e-9)
     vout = np.interp(time, [p[0] for p in points], [p[1] for p in points])
     phase = np.mod(time - 10e-9, PERIOD)
@@ -156,8 +231,8 @@ def trip_table(low_trip, high_trip):
             above[latch] = VDD
         if rise > switch and decided < low_trip:
             below[latch] = VDD
-    return {"time": time, "v(vout)": vout, "v(clk)": clock, "v(xdut.above)": above,
-            "v(xdut.below)": below}, switch
+    return {"time": time, "v(vout)": vout, "v(clk)": clock, "v(above)": above,
+            "v(below)": below}, switch
 
 
 @pytest.mark.parametrize("low,high", [(0.4772, 0.5231), (0.4831, 0.5162)])
@@ -177,7 +252,7 @@ def test_trip_beyond_ramp_fails():
 
 def test_trip_record_missing_flag_fails():
     table, switch = trip_table(0.48, 0.52)
-    del table["v(xdut.below)"]
+    del table["v(below)"]
     with pytest.raises(loopmeas.MeasureError):
         settle.trip_points(table, VDD, switch)
 
@@ -196,26 +271,26 @@ def run_table(codes_per_cycle, preset, vout=0.5):
                "v(xdut.below)": np.zeros(len(time))}
     for bit in range(7):
         columns[f"v(code{bit})"] = VDD * ((codes >> bit) & 1)
-    settings = {"vdd": VDD, "treset": 100e-9, "co": CO, "cload": CLOAD, "vin": VIN, "iload": ILOAD}
+    settings = {"vdd": VDD, "treset": 100e-9, "co": CO, "cload": CLOAD, "vin": VIN, "iload": ILOAD, "vstart": vout}
     return columns, settings
 
 
 def test_code_differs_from_preset_at_release_fails():
     columns, settings = run_table([0] * 60, preset=0)
     with pytest.raises(loopmeas.MeasureError, match="PRESET"):
-        settle.summarize(columns, settings, preset=12)
+        settle.summarize(columns, settings, preset=12, fit=FIT)
 
 
 def test_kick_at_release_is_not_a_missed_preset():
     # VOUT beyond a trip point at release: CODE shows the kick (half of 12) from the first edge
     columns, settings = run_table([6, 6, 11] + [11] * 57, preset=12)
-    summary = settle.summarize(columns, settings, preset=12)
+    summary = settle.summarize(columns, settings, preset=12, fit=FIT)
     assert summary.code_end == 11 and not summary.code_held_through
 
 
 def test_summary_of_held_run():
     columns, settings = run_table([12] * 60, preset=12)
-    summary = settle.summarize(columns, settings, preset=12)
+    summary = settle.summarize(columns, settings, preset=12, fit=FIT)
     assert summary.code_end == 12 and summary.code_held_through
     assert summary.v_inf == pytest.approx(0.5, abs=1e-6)
 
@@ -231,34 +306,10 @@ def test_missing_record_fails(tmp_path):
         loopmeas.read_table(tmp_path / "loop.txt")
 
 
-def test_secant_finds_equilibrium_with_offset_current():
-    # delivered = g (VIN - V) + offset; one run alone overestimates G, two find it
-    conductance, offset = 0.9e-3, 20e-6
-    final = VIN - (ILOAD - offset) / conductance
-
-    def run(mean):
-        delivered = conductance * (VIN - mean) + offset
-        single = VIN - ILOAD / (delivered / (VIN - mean))
-        return record(single, vout_mean=mean, delivered=delivered)
-
-    first, second = run(0.500), run(0.506)
-    assert abs(second.v_inf - final) > 1e-3
-    refined = settle.secant(second, first, ILOAD, CLOAD)
-    assert refined.v_inf == pytest.approx(final, abs=1e-6)
-    assert refined.tau == pytest.approx(CLOAD / conductance, rel=1e-6)
-    # in the other order the line is the same
-    assert settle.secant(first, second, ILOAD, CLOAD).v_inf == pytest.approx(final, abs=1e-6)
-
-
-def test_secant_needs_the_same_code():
-    first = record(0.51, code=11, vout_mean=0.500, delivered=0.21e-3)
-    second = record(0.52, code=12, vout_mean=0.506, delivered=0.20e-3)
-    assert settle.secant(second, first, ILOAD, CLOAD).v_inf == pytest.approx(0.52)
-
-
 def test_not_settled_while_equilibrium_lies_beyond_a_trip():
-    # the code held and V_inf stayed, but the loop would still leave: one more run
-    decision = settle.decide(record(TRIPS.high + 0.5e-3), TRIPS, previous_v_inf=TRIPS.high + 0.2e-3, restarts=1)
+    # the code held 1.5 mV past the trip point and V_inf stayed, but the loop
+    # would still leave: one more run, on the path to the trip point
+    decision = settle.decide(record(TRIPS.high + 1.5e-3), TRIPS, previous_v_inf=TRIPS.high + 1.4e-3, restarts=1)
     assert not decision.done
     assert decision.vstart < TRIPS.high
 
@@ -266,7 +317,8 @@ def test_not_settled_while_equilibrium_lies_beyond_a_trip():
 def test_just_beyond_a_trip_starts_just_inside_it():
     # V_inf 0.15 mV past the high trip with a 7.5 us pole: the path meets the
     # trip 0.5 us after a point only 0.01 mV inside it
-    decision = settle.decide(record(TRIPS.high + 0.15e-3, tau=7.5e-6), TRIPS, previous_v_inf=0.5, restarts=0)
+    moved = record(TRIPS.high + 0.15e-3, preset=12, code=11, through=False, tau=7.5e-6)
+    decision = settle.decide(moved, TRIPS, previous_v_inf=0.5, restarts=0)
     assert TRIPS.high - 0.02e-3 < decision.vstart < TRIPS.high
 
 
@@ -276,12 +328,22 @@ def test_counting_runs_stop_at_the_run_limit():
     assert settle.decide(moving, TRIPS, 0.5, restarts=0, runs=settle.MAX_RUNS).done
 
 
-def test_held_beyond_a_trip_on_the_path_to_it_is_settled():
-    # the run started 0.5 us before the high trip, VOUT met it and the code held
-    decision = settle.decide(record(TRIPS.high + 0.5e-3), TRIPS, previous_v_inf=TRIPS.high + 0.2e-3,
-                             restarts=2, towards="high")
+def test_held_beyond_a_trip_goes_on_at_its_equilibrium():
+    # the code held 0.5 mV past the high trip point with no flag: the next run
+    # starts at V_inf itself, and the circuit decides there
+    decision = settle.decide(record(TRIPS.high + 0.5e-3, vout_mean=TRIPS.high + 0.1e-3), TRIPS,
+                             previous_v_inf=TRIPS.high + 0.2e-3, restarts=2, towards="high")
+    assert not decision.done
+    assert decision.vstart == pytest.approx(TRIPS.high + 0.5e-3)
+
+
+def test_held_at_its_equilibrium_past_a_trip_is_settled():
+    # VOUT within 0.05 mV of an equilibrium 0.3 mV past the ramp's trip point,
+    # neither flag set over the run
+    decision = settle.decide(record(TRIPS.high + 0.3e-3, vout_mean=TRIPS.high + 0.25e-3), TRIPS,
+                             previous_v_inf=TRIPS.high + 0.32e-3, restarts=2)
     assert decision.done
-    assert decision.reason.startswith("settled at the high trip point")
+    assert decision.reason.startswith("settled at its equilibrium 0.30 mV past the ramp's high trip point")
 
 
 def test_held_far_beyond_a_trip_on_the_path_to_it_is_not_settled():
@@ -293,9 +355,10 @@ def test_held_far_beyond_a_trip_on_the_path_to_it_is_not_settled():
 
 def test_held_beyond_a_trip_with_a_flag_set_is_not_settled():
     # the comparator tripped and the code did not move: the counter ignored it
-    decision = settle.decide(record(TRIPS.high + 0.5e-3, flagged=True), TRIPS, previous_v_inf=TRIPS.high + 0.2e-3,
+    decision = settle.decide(record(TRIPS.high + 0.5e-3, flagged=True), TRIPS, previous_v_inf=TRIPS.high + 0.5e-3,
                              restarts=2, towards="high")
     assert not decision.done
+    assert decision.vstart < TRIPS.high
 
 
 @pytest.mark.parametrize("flag", ["above", "below"])
@@ -303,16 +366,8 @@ def test_flag_at_an_edge_is_recorded(flag):
     columns, settings = run_table([12] * 60, preset=12)
     time = columns["time"]
     columns[f"v(xdut.{flag})"] = np.where((time > 500e-9) & (time < 520e-9), VDD, 0.0)
-    assert settle.summarize(columns, settings, preset=12).flagged
-    assert not settle.summarize(*run_table([12] * 60, preset=12), preset=12).flagged
-
-
-def test_held_beyond_the_other_trip_is_not_settled():
-    # a path towards the low trip says nothing of the high one
-    decision = settle.decide(record(TRIPS.high + 0.5e-3), TRIPS, previous_v_inf=TRIPS.high + 0.2e-3,
-                             restarts=2, towards="low")
-    assert not decision.done
-    assert decision.towards == "high"
+    assert settle.summarize(columns, settings, preset=12, fit=FIT).flagged
+    assert not settle.summarize(*run_table([12] * 60, preset=12), preset=12, fit=FIT).flagged
 
 
 def test_code_moved_on_the_path_to_a_trip_is_not_settled():
@@ -380,7 +435,7 @@ def test_counting_run_goes_on_in_a_shorter_run():
 
 def test_not_settled_with_fewer_held_cycles_than_judged():
     # a shorter run that held 35 cycles can't give the 50 judged ones
-    decision = settle.decide(record(0.5042, held=35), TRIPS, previous_v_inf=0.5038, restarts=1)
+    decision = settle.decide(record(0.5042, held=35), TRIPS, previous_v_inf=0.5042, restarts=1)
     assert not decision.done
     assert decision.vstart == pytest.approx(0.5042)
 
@@ -438,3 +493,88 @@ def test_approach_code_refuses_an_unknown_side():
         settle.approach_code(12, "sideways")
     with pytest.raises(settle.MeasureError):
         settle.approach_code(12, "")
+
+
+# records that ended past a trip point short of their equilibrium must not settle
+
+def settling_table(code, vin, iload, end_short, ripple):
+    """A held code whose VOUT settles towards its equilibrium from the FIT array and ends end_short below it."""
+    columns, settings = run_table([code] * 60, preset=code)
+    settings.update({"vin": vin, "iload": iload})
+    v_inf, conductance = settle.equilibrium(FIT, code, vin, iload)
+    time = columns["time"]
+    tau = CLOAD / conductance
+    # from VREF's side, so it meets the trip point nearer its equilibrium
+    vout = v_inf - np.sign(v_inf - 0.5) * end_short * np.exp((time[-1] - time) / tau)
+    vout += ripple * (np.abs(np.mod(time - 10e-9, PERIOD) / PERIOD - 0.5) - 0.25) * 2
+    columns["v(vout)"] = vout
+    return columns, settings, v_inf
+
+
+@pytest.mark.parametrize("code,vin,iload,past,short,ripple", [
+    (11, 0.8, 0.2e-3, 0.11e-3, 0.19e-3, 0.3e-3),   # 0.2 mA, ending 0.11 mV past the trip point
+    (92, 0.7, 1e-3, 0.44e-3, 0.42e-3, 2e-3),       # 1 mA, 0.44 mV past it and 0.42 mV short of V_inf
+])
+def test_run_ending_past_a_trip_short_of_its_equilibrium_does_not_settle(code, vin, iload, past, short, ripple):
+    columns, settings, v_inf = settling_table(code, vin, iload, short, ripple)
+    side = np.sign(v_inf - 0.5)
+    trip = v_inf - side * (short + past)
+    trips = settle.Trips(low=min(trip, 1 - trip), high=max(trip, 1 - trip))
+    summary = settle.summarize(columns, settings, preset=code, fit=FIT)
+    assert summary.v_inf == pytest.approx(v_inf, abs=0.05e-3)
+    assert abs(summary.vout_end - trip) == pytest.approx(past, abs=0.2e-3)
+    assert not summary.flagged and summary.code_held_through
+    for previous in (summary.v_inf, summary.v_inf - side * 0.3e-3):
+        decision = settle.decide(summary, trips, previous_v_inf=previous, restarts=1,
+                                 towards="high" if side > 0 else "low")
+        assert not decision.done
+        assert decision.vstart == pytest.approx(summary.v_inf)
+
+
+def test_the_same_run_at_its_equilibrium_settles():
+    # the 1 mA record once VOUT has reached its equilibrium, with no flag: the
+    # comparators held the code at V_inf, 0.86 mV past the ramp's trip point
+    columns, settings, v_inf = settling_table(92, 0.7, 1e-3, 0.02e-3, 2e-3)
+    trips = settle.Trips(low=0.4, high=v_inf - 0.86e-3)
+    summary = settle.summarize(columns, settings, preset=92, fit=FIT)
+    decision = settle.decide(summary, trips, previous_v_inf=v_inf, restarts=2)
+    assert decision.done and "0.86 mV past" in decision.reason
+
+
+# the fine trip ramp
+
+def test_fine_ramp_brackets_the_coarse_trip_points():
+    coarse = settle.Trips(low=0.4794, high=0.5201)
+    points, switch, stop = settle.fine_ramp(coarse)
+    assert points[1] == (settle.FINE_HOLD, pytest.approx(coarse.high - settle.FINE_INSIDE))
+    assert points[2][1] == pytest.approx(coarse.high + settle.FINE_PAST)
+    assert points[-1][1] == pytest.approx(coarse.low - settle.FINE_PAST)
+    # 0.1 mV a cycle
+    slope = (points[2][1] - points[1][1]) / (points[2][0] - points[1][0])
+    assert slope * PERIOD == pytest.approx(settle.FINE_STEP)
+
+
+@pytest.mark.parametrize("low,high", [(0.47943, 0.52017), (0.47961, 0.51988)])
+def test_fine_trip_points_within_a_tenth_of_a_millivolt(low, high):
+    coarse = settle.Trips(low=low - 0.3e-3, high=high + 0.4e-3)
+    table, switch = trip_table(low, high, settle.fine_ramp(coarse))
+    trips = settle.trip_points(table, VDD, switch, settle.FINE_INSIDE)
+    assert high <= trips.high < high + 0.101e-3
+    assert low - 0.101e-3 < trips.low <= low
+
+
+def test_fine_trip_before_its_ramp_fails():
+    # the coarse trip point lies 1 mV from the true one: the flag is set from the start
+    coarse = settle.Trips(low=0.4805, high=0.5190)
+    table, switch = trip_table(0.4795, 0.5180, settle.fine_ramp(coarse))
+    with pytest.raises(loopmeas.MeasureError, match="before it"):
+        settle.trip_points(table, VDD, switch, settle.FINE_INSIDE)
+
+
+def test_start_offset_is_the_first_cycles_against_the_given_start():
+    # the deck was asked for 0.5003 V and the first cycles averaged 0.5 V
+    columns, settings = run_table([12] * 60, preset=12)
+    settings["vstart"] = 0.5003
+    assert settle.summarize(columns, settings, preset=12, fit=FIT).start_offset == pytest.approx(-0.3e-3, abs=1e-9)
+    settings["vstart"] = 0.4996
+    assert settle.summarize(columns, settings, preset=12, fit=FIT).start_offset == pytest.approx(0.4e-3, abs=1e-9)

@@ -22,6 +22,8 @@ ILOAD vout 0 pwl(0 {ilight} {tstep} {ilight} {tstep + tedge} {iheavy})
 .meas tran bench_iheavy param='iheavy'
 .meas tran bench_preset param='preset'
 .save v(vout) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+* KLU moves no current by more than 0.01% (make sim-settings)
+.options klu
 .tran 0.5n {tstep + 2u}
 .control
 run
