@@ -344,10 +344,12 @@ circuits. AR marks a row found in the plan of a later stage.
      - The first run of every point starts at the predicted code and its
        predicted equilibrium, from the array's conductance and the trip
        points measured at the corner and sample before the loop run. The
-       loop decks run with KLU and xtrtol=2, which move the currents by
-       under 0.3% and VOUT by under 0.2 mV (make sim-settings).
-     - The README's CPU table and the wall and CPU time of the whole CI
-       run; ci_time_budget in signoff/pending while over budget.
+       loop decks run with KLU, which moves no supply current by more than
+       0.01%. KLU with xtrtol=2 was 1.4 times faster but moved IVDD by
+       0.99% at slow, 0.2 mA, and is not used.
+     - ``make sim-settings`` (results/sim_settings.txt); the README's CPU
+       table and the wall and CPU time of the whole CI run; ci_time_budget
+       in signoff/pending while over budget.
    * - AR-3
      - On-chip decoupling against the package bounce needs 100 to 400 pF,
        and a VOUT sense pin alone leaves the references' decoupling on the
