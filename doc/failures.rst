@@ -250,6 +250,46 @@ Sign-off run over its time budget
    file does not decide the order of the runs. The rest lies in the
    regulation bench's 4.5 runs a point, and the budget stays open.
 
+Segments alone mispredict the held equilibrium
+   The first form of the predicted start took each code's current from the
+   sum of its segments, each measured switching alone for one cycle with
+   VOUT forced through 0.5 ohm. The loop then settled 5.6 mV above the
+   prediction at fast, VIN 0.8 V, 0.2 mA, 3.1 mV above it at fast, VIN 0.7 V,
+   1 mA (past the high trip point, so the predicted code was wrong) and
+   1.2 mV below it at slow, VIN 0.7 V, 1 mA, because in the loop every
+   enabled segment flips at once from VIN through its 0.5 ohm onto the 5 nF.
+   The predicted code is now measured with its segments switching together
+   on the load capacitor (benches/array_code.sp), which brought those points
+   to within 0.4 mV.
+
+Code bench across its own VOUT step
+   The first form of benches/array_code.sp measured its low level over three
+   cycles that ended 4 ns after the VOUT source stepped up, and read 2.28 mS
+   for code 10 instead of 0.64 mS. The step now comes 1 ns after the low
+   window.
+
+Restart start below the requested mean
+   A run started with VOUT at the requested mean fell 1.1 to 2 mV below it
+   over its first cycles at 1 mA. The first flip comes only at the first
+   rising clock edge, so the start is the top of the ripple, whose mean lies
+   about half the ripple lower. The deck now starts VOUT I·T/4C higher.
+   At fast, VIN 0.8 V, 1 mA that still left the mean 0.31 mV low, so a point
+   held 0.05 mV past its trip point ran four times without VOUT coming
+   within 0.1 mV of its equilibrium. Every restart now takes off the offset
+   that the run before it showed over its first four cycles.
+
+Trip ramp stopped at fast mismatch samples
+   Two of five fixed-seed samples at fast, VIN 0.7 V, 0.2 mA stopped the fine
+   trip ramp with a time step too small at node vdd. A ramp that stops so is
+   run again at a relative tolerance of 1e-4, which completed both.
+
+Truncation tolerance of 2 with KLU
+   KLU with ``set xtrtol=2`` ran the loop 1.4 times faster and had met the
+   limits at tt, 1 mA, but at slow, VIN 0.8 V, 0.2 mA it moved IVDD by 0.99%,
+   at fast, 0.2 mA IVIN by 0.47%, and in the start-up it changed the code at
+   two clock edges (make sim-settings, results/sim_settings.txt). The loop
+   decks use KLU alone, 1.15 times faster with every current within 0.01%.
+
 Model bench stopped by the comparator fault
    In the sign-off run of 3afad57 the planted comparator fault
    (comparator_finger_width) failed model_error at tt and slow but stopped the

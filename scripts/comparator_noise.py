@@ -10,6 +10,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import comparator_offset  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "blocks" / "comparator_noise.sp"
 SPICEINIT = ROOT / "benches" / "blocks" / "spiceinit"
@@ -32,20 +35,10 @@ class NoiseError(Exception):
 
 def parse_figures(text, source="log"):
     """Every `name = number` line; a figure line whose value is not a finite number is an error."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number):
-            raise NoiseError(f"{source}: figure {name} has no numeric value: {value!r}")
-        figures[name] = number
-    return figures
+    try:
+        return comparator_offset.parse_figures(text, source)
+    except comparator_offset.OffsetError as error:
+        raise NoiseError(str(error)) from None
 
 
 def decision_sigma(density, t_int):

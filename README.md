@@ -134,45 +134,89 @@ row is open as well (array_area_budget).
 ### Settled regulation
 
 At 0.2 mA the output pole C/G is 5 to 8 µs, so the regulation bench
-(`scripts/settle.py`, a command bench) fast-forwards the charge on the off-chip
-capacitor and leaves every decision to the circuit. It first finds the sample's
-own trip points, with VOUT forced through 1 Ω on a ramp of 0.5 mV a cycle across
-each window edge; the array is off and a source beside the load returns its current on that
-ramp, so the four
-points of one corner and sample share their trip points and only the first to
-start ramps them. The first run starts from the technique's own code with VOUT
-at VREF and lasts 1.2 µs. Over the cycles that held the final code it projects
-that code's equilibrium, taking the conductance from the run itself (delivered
-current over VIN − VOUT), and from the second run that held the same code on,
-from the secant through both, which removes the gate charge that one run counts
-as conductance. The next run starts with PRESET at the held code and VOUT at the
-projected equilibrium when that lies more than 1 mV inside the trip points, and
-otherwise on the projected path 0.5 µs before it meets a trip point, never
-beyond it. A run that ends while the loop still counts goes on for 0.8 µs from
-the count and VOUT where it stood; under a kick CODE does not show the count, so
-the count is followed from the last edge without a flag through every clock edge
-by the counter's own rule, and a CODE that the rule does not give fails the run. The point is settled when a run held the code
-it started with for at least the 50 judged cycles and the equilibrium moved less
-than 1 mV and lies inside both trip points, or, for a run that started on the
-path to a trip point, lies at most 1 mV beyond that same trip point with no
-comparator flag set in the run: VOUT then met the edge as in a slow drift and
-the sample's comparators, with the ripple that the ramp does not have, kept the
-code, and the bench prints "settled at the high (low) trip point" with the
-distance. At most four restarts and eight runs. Each run is its own ngspice process
-with the same seed, and a run whose CODE differs from PRESET at release fails.
-The figures are those of the last 50 cycles of the last run, and the bench prints
-the trip points, restarts and runs beside them.
+(`scripts/settle.py`, a command bench) fast-forwards the charge on the
+off-chip capacitor and leaves every decision to the circuit.
 
-`make regulation-frozen` runs the same fast point on a copy with the counter's
-outputs frozen at PRESET (tests/cases/frozen_counter.patch): code 12 holds with its
-equilibrium 31.6 mV past the high trip point, five runs end unsettled and every
-row fails (results/regulation_frozen.txt, extracted array).
+Three short benches run first, once per corner and sample, and the points of
+that sample share their figures:
+
+| Bench | Deck | Gives |
+|---|---|---|
+| trip points | benches/trips.sp: both comparators with the top level's clock buffer, clock gates, sense line and counter input buffers, VOUT forced through 1 Ω | VOUT at the decision edge of the first cycle that sets ABOVE or BELOW, on a ramp of 0.5 mV a cycle and then of 0.1 mV a cycle from 0.8 mV inside the first result |
+| array | benches/model/array.sp, each segment switching alone at VOUT 0.48 and 0.52 V (once per VIN) | each segment's current into VOUT as G_k (VIN − VOUT) + I_k |
+| comparator noise | benches/blocks/comparator_noise.sp | sigma of each comparator's decision (below) |
+
+From the technique's own code the bench steps towards the window, by the
+segments' sum, to the first code whose equilibrium lies inside the trip
+points, because the loop holds the first such code that it meets. That code is
+then measured with all its segments switching together on the load capacitor
+(benches/array_code.sp, VOUT at two levels 10 mV either side of the
+prediction), which corrects the segments' sum by up to 5.6 mV at fast,
+0.2 mA. The first run starts at that code with VOUT at its equilibrium and
+lasts 1.2 µs.
+
+Over the cycles that held the final code the bench projects the code's
+equilibrium, V∞ = mean VOUT + (C/G)·dVOUT/dt, with G from the array benches. A
+point is settled when its run held the code it started with for the 50 judged
+cycles, V∞ lies inside both trip points and the mean VOUT of the judged cycles
+lies within 1 mV of V∞. A V∞ past a trip point is never taken from a run that
+ended short of it. The ramp has no ripple, while the loop's comparators decide
+on VOUT with its ripple, so a point whose V∞ lies at most 1 mV past a trip
+point, with its code held and neither comparator flag set, runs again with
+VOUT at V∞. It is settled only if VOUT then stays within 0.1 mV of V∞ over the
+judged cycles with neither flag set, and the bench prints how far past the
+ramp's trip point it held.
+
+Any other run leads to a restart. It starts at V∞ with PRESET at the held code
+when V∞ lies inside the trip points, and otherwise on the projected path
+0.5 µs before the trip point that it meets, never beyond it. A run that ends
+while the loop still counts goes on for 0.8 µs from the count and VOUT where
+they stood. Under a kick CODE does not show the count, so the count is followed
+by the counter's own rule through every clock edge, and a CODE that the rule
+does not give fails the run. The deck starts VOUT at the top of its ripple,
+I·T/4C above the requested mean, and every restart also takes off the offset
+that the run before it showed over its first four cycles. At most four
+restarts and eight runs are made. Each run is its own ngspice process with the
+same seed, and a run whose CODE differs from PRESET at release fails. The
+figures are those of the last 50 cycles of the last run.
+
+Every held point also prints its margin to each trip point in units of the
+comparator's sigma (VOUT at the decision edges, taken to V∞), the base-10
+logarithm of the trip probability per decision (both Gaussian tails) and of
+the mean time between noise trips.
+
+`make regulation-frozen` runs the fast point on a copy with the counter's
+outputs frozen at PRESET (tests/cases/frozen_counter.patch), where every row
+must fail (results/regulation_frozen.txt, made with the bench before its
+trip points came from the short bench).
 
 The start-up bench's hold check covers the 2 µs (100 cycles) before its early
-stop, not the whole record after the window is reached. The step bench stops once VOUT has
-stayed in the window with the code held for 50 cycles, checked every 0.5 µs from
-2 µs after the step. A settled state before the step may lie anywhere in the
-window, which moves the undershoot by up to 20 mV; the step bench starts at VREF.
+stop, not the whole record after the window is reached. The step bench stops
+once VOUT has stayed in the window with the code held for 50 cycles, checked
+every 0.5 µs from 2 µs after the step. A settled state before the step may lie
+anywhere in the window, which moves the undershoot by up to 20 mV, so the step
+bench starts at VREF.
+
+### Comparator noise
+
+ngspice's devices are silent in a transient, so the comparators' noise is an
+estimate from .noise (`make comparator-noise`, results/comparator_noise.txt,
+schematic). A StrongARM has no operating point while it integrates, so the
+deck biases the input pair, its tail switch and the reference decoupling as in
+the first nanosecond after CLK rises, with PS and PR held at their mean over
+the integration window, and takes the input-referred density S over 20 to
+100 MHz. The integration time T_int comes from a transient of the real
+comparator at 1 mV overdrive, from the clock edge until the mean of OS and OR
+reaches the latch NMOS threshold. Then sigma² = S/(2·T_int).
+
+| Corner | sigma, high / low comparator | T_int | 4kT/(gm·T_int) check, effective γ |
+|---|---|---|---|
+| tt | 0.331 / 0.327 mV | 0.83 / 0.78 ns | 1.48 / 1.49 |
+| slow | 0.305 / 0.301 mV | 1.60 / 1.37 ns | 1.38 / 1.41 |
+| fast | 0.368 / 0.365 mV | 0.58 / 0.56 ns | 1.55 / 1.56 |
+
+The effective γ of 1.4 to 1.6 comes from the kit's PSP model, whose channel
+noise gives about 1.2 and whose induced gate noise adds the rest.
 
 ### Real-number model
 
