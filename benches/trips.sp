@@ -2,9 +2,9 @@ Gaubrel trip points: both window comparators with the top level's clock network 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * scripts/settle.py includes the cells, adds the forcing source VFORCE and sets
-* tstop. The rest of the loop is left out: during a trip ramp the code is 0, so
-* the array and its phase generators rest, and only the comparators and the
-* clock decide.
+* tstop and cload. The rest of the loop is left out: during a trip ramp the
+* code is 0, so the array and its phase generators rest, and only the
+* comparators and the clock decide.
 .param vref=0.5
 
 * supplies through 0.5 ohm
@@ -21,8 +21,11 @@ RREFL refl_source refl 5k
 VCLK clk_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 RCLK clk_source clk 50
 
-* VOUT forced through 1 ohm
+* VOUT forced through 1 ohm, on the off-chip capacitor, which takes the
+* comparators' kick as it does in the loop
 RFORCE force_source vout 1
+CLOAD vout esr {cload}
+RESR esr 0 10m
 
 * clock network of the top level
 XCKB clk_buffered clk vdd 0 sg13g2_buf_4

@@ -278,6 +278,14 @@ Restart start below the requested mean
    within 0.1 mV of its equilibrium. Every restart now takes off the offset
    that the run before it showed over its first four cycles.
 
+Trip bench without the load capacitor
+   The first form of benches/trips.sp forced VOUT through 1 ohm with only the
+   sense line's 20 fF on it. Its low trip point at fast lay 0.18 mV below the
+   whole loop's (-21.14 against -20.96 mV, make trip-check), over the 0.1 mV
+   that the bench must meet, because the comparators' kick moved VOUT through
+   the 1 ohm while the loop's 5 nF takes it. With the load capacitor on VOUT
+   the bench meets the loop within 0.03 mV there.
+
 Trip ramp stopped at fast mismatch samples
    Two of five fixed-seed samples at fast, VIN 0.7 V, 0.2 mA stopped the fine
    trip ramp with a time step too small at node vdd. A ramp that stops so is

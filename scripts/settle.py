@@ -613,14 +613,15 @@ def ramp_run(folder, header, netlist, points, stop):
     """One ramp of the trip bench. A run that stops on a time step too small
     is run again at a relative tolerance of 1e-4, which the kit's MOS models
     need at some mismatch samples."""
-    write_deck(folder, header, netlist, {"tstop": stop}, [forcing(points)], TRIP_DECK)
+    write_deck(folder, header, netlist, {"tstop": stop, "cload": deck_value("cload")}, [forcing(points)], TRIP_DECK)
     try:
         return simulate(folder)
     except MeasureError:
         if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
             raise
     print(f"settle: {folder.name} stopped on a time step too small, run again with reltol=1e-4", file=sys.stderr)
-    write_deck(folder, header, netlist, {"tstop": stop}, [forcing(points), ".options reltol=1e-4"], TRIP_DECK)
+    write_deck(folder, header, netlist, {"tstop": stop, "cload": deck_value("cload")},
+               [forcing(points), ".options reltol=1e-4"], TRIP_DECK)
     return simulate(folder)
 
 

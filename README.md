@@ -329,35 +329,44 @@ orders the phases, so no overlap row could catch it.
 ### Block records
 
 Block figures are recorded by make targets in `results/` (schematic, the deck
-named in each file): the one-unit transfer (`make array-transfer`), the unit
-current and code step (`make array-current`), the comparator's decision time,
-kickback and offset at tt, slow and fast with 30 fixed seeds (`make comparator`;
-offset σ 1.06, 0.73 and 1.67 mV), every block's shortest bench at the crossings of
-the specification's ranges (`make crossings`, all budgets met), the clock gate
-(`make clock-gate`), the control-law study (`make study`, difference-equation
-model) and the 30 µs light-load approach on transistors (`make approach`). The
-fast-corner yield run (`make yield`, fast, VIN 0.8 V, 0.2 mA, 20 fixed-seed
+named in each file). Every block bench drives its block through real sources:
+the clock gate's enable through a kit inverter as in the top level, and every
+supply and VOUT of the unit benches through 0.5 Ω.
+
+| Target | Record | What it holds |
+|---|---|---|
+| `make array-transfer` | unit_transfer.txt | one-unit transfer at the corners and crossings, 1.010 at slow and VOUT 0.48 V |
+| `make array-current` | unit_current.txt | unit current and code step (17.71 µA and 27.6 mV at fast), switch sizing at slow, loss per unit (0.69 µA at weight 64) |
+| `make clock-gate` | clock_gate.txt | the gate's pulses and its output while gated off |
+| `make comparator` | comparator.txt | decision time, kickback and offset at tt, slow and fast with 30 fixed seeds (offset σ 1.06, 0.73 and 1.67 mV) |
+| `make comparator-noise` | comparator_noise.txt | decision noise from .noise (Comparator noise, above) |
+| `make crossings` | crossings.txt | every block's shortest bench at the crossings of the specification's ranges, all budgets met |
+| `make study` | loop_study.txt | the control-law study on difference equations |
+| `make approach` | approach_tt.txt | the 30 µs light-load approach on transistors |
+| `make sim-settings` | sim_settings.txt | the loop decks with KLU and with KLU and xtrtol=2 against the baseline, extracted array |
+| `make trip-check` | trip_points.txt | the short trip bench against a 0.1 mV ramp of the whole loop, extracted array |
+| `make noise-trip` | noise_trip.txt | a settled run with each comparator's noise at its input, extracted array |
+
+The records of `make array-transfer` and `make array-current` committed before
+the benches moved to real sources no longer matched the circuits. Rerun on the
+old benches, the circuits gave the figures of the new records within 1e-4, so
+the sources themselves moved the sizing figures by no more than that. The trip
+bench gives the whole loop's trip points within 0.023, 0.075 and 0.022 mV at
+tt, slow and fast.
+
+The fast-corner yield run (`make yield`, fast, VIN 0.8 V, 0.2 mA, 20 fixed-seed
 samples and the nominal run, approached from above and from below, one target
 each) is recorded in results/yield_fast_above.txt and
-results/yield_fast_below.txt (extracted array; the circuits and benches of
-commit b1ebc2e with the start codes of scripts/settle.py that follow). Each approach starts four codes beyond the technique's own
-code 12: from code 16 every run counted down to code 10 and settled with error
-4.49 to 6.00 mV and equilibrium 4.49 to 5.22 mV after one or two restarts (three
-to six runs); from code 8, whose equilibrium lies 74 to 75 mV below VREF, every run
-started on the path to its own low trip point, counted up to code 10 and settled
-with error 4.36 to 5.10 mV and equilibrium 4.43 to 5.16 mV after three restarts
-(four runs). No run failed; the samples' trip points spread from −25.58 to
-−16.58 mV and from +16.62 to +23.12 mV, and only code 10 lies inside the window
-at this point. A first form of the target started two codes beyond the
-technique's own code, which from below is code 10 itself (doc/failures.rst,
-"Approach from below started on the kept code"). The crossing point is recorded
-by `make regulation-edge` (results/regulation_fast_edge.txt) and the frozen
-counter by `make regulation-frozen` (results/regulation_frozen.txt), both made
-before the trip ramp returned the load current: their ramps carried the point's
-0.2 mA through the 1 Ω forcing resistor, 0.2 mV, less than one 0.5 mV step of
-the ramp, and before the count under a kick was followed. The same fast point in
-the sign-off run of b1ebc2e settled again at code 10 with 5.50 mV error after
-two restarts in four runs.
+results/yield_fast_below.txt (extracted array, the circuits and benches of
+commit b1ebc2e). Each approach starts four codes beyond the technique's own
+code 12. From code 16 every run counted down to code 10 and settled with error
+4.49 to 6.00 mV, and from code 8 every run counted up to code 10 and settled
+with error 4.36 to 5.10 mV. No run failed. The samples' trip points spread from
+−25.58 to −16.58 mV and from +16.62 to +23.12 mV, and only code 10 lies inside
+the window at this point. These records, `make regulation-edge`
+(results/regulation_fast_edge.txt) and `make regulation-frozen`
+(results/regulation_frozen.txt) were made with the earlier settled bench, whose
+trip points came from a 0.5 mV ramp of the whole loop.
 
 Every open item stands in `signoff/pending`, which CI prints.
 
@@ -463,8 +472,8 @@ runs. A machine with two cores will take about four times as long.
 | rtl/ | the segment counter and its d_cosim wrapper |
 | model/ | the real-number regulator model and its testbench (Icarus) |
 | flow/ | the counter's OpenROAD flow: configuration, SDC and the script that runs it |
-| benches/ | the loop benches (startup, regulation, step), the array's own bench, the model's decks in benches/model, the counter's testbenches in benches/logic and block benches in benches/blocks |
-| scripts/ | measurement scripts, the settled-regulation driver, the model, logic and flow benches, the extraction merge, the well check, the loop study, the datasheet generator, the block-bench runners |
+| benches/ | the loop benches (startup, regulation, step), the settled bench's trip and array-code decks, the array's own bench, the model's decks in benches/model, the counter's testbenches in benches/logic and block benches in benches/blocks |
+| scripts/ | measurement scripts, the settled-regulation driver, the comparator noise estimate, the model, logic and flow benches, the simulator-settings comparison, the extraction merge, the well check, the loop study, the datasheet generator, the block-bench runners |
 | signoff/ | the locked limits, the two sign-off configurations and the pending list |
 | results/ | recorded block-bench and study results, each naming its generator |
 | doc/ | the datasheet with its generated tables and plots, the design review and the design failures |
