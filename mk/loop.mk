@@ -111,6 +111,7 @@ noise-trip: array-extracted
 	  echo "# --corner tt --at vin=0.7 --at iload=1e-3 on a copy with tests/cases/comparator_noise.patch, a Gaussian"; \
 	  echo "# source of each comparator's .noise sigma in series with its input, new every cycle, fixed seed"; \
 	  echo "# (sc_array from its merged extraction, the other blocks from their schematics, ngspice)."; \
+	  echo "# The quiescent rows (0.2 mA) do not apply at this point and appear only because --at sets it."; \
 	  grep -h . $(LOOP_BUILD)/noise/$(REGULATION_RUNS)/*/command.log; \
 	  grep -vE '^(Not a sign-off|$$)' $(LOOP_BUILD)/noise.txt; } > results/noise_trip.txt
 	@cat results/noise_trip.txt
