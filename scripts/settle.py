@@ -609,20 +609,27 @@ def forcing(points):
     return f"VFORCE force_source 0 pwl({pwl})"
 
 
-def ramp_run(folder, header, netlist, points, stop):
-    """One ramp of the trip bench. A run that stops on a time step too small
-    is run again at a relative tolerance of 1e-4, which the kit's MOS models
-    need at some mismatch samples."""
-    write_deck(folder, header, netlist, {"tstop": stop, "cload": deck_value("cload")}, [forcing(points)], TRIP_DECK)
+def mended(folder, write, run):
+    """write(extra) then run(); a run that stops on a time step too small is
+    written again at a relative tolerance of 1e-4 and run once more, which the
+    kit's MOS models need at some mismatch samples."""
+    write([])
     try:
-        return simulate(folder)
+        return run()
     except MeasureError:
         if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
             raise
     print(f"settle: {folder.name} stopped on a time step too small, run again with reltol=1e-4", file=sys.stderr)
-    write_deck(folder, header, netlist, {"tstop": stop, "cload": deck_value("cload")},
-               [forcing(points), ".options reltol=1e-4"], TRIP_DECK)
-    return simulate(folder)
+    write([".options reltol=1e-4"])
+    return run()
+
+
+def ramp_run(folder, header, netlist, points, stop):
+    """One ramp of the trip bench."""
+    return mended(folder,
+                  lambda extra: write_deck(folder, header, netlist, {"tstop": stop, "cload": deck_value("cload")},
+                                           [forcing(points), *extra], TRIP_DECK),
+                  lambda: simulate(folder))
 
 
 def find_trips(work, header, netlist):
@@ -648,10 +655,9 @@ def loop_trips(work, header, netlist, params, trips, span=1e-3):
 
 def measure_code(work, header, netlist, code, centre, span=10e-3):
     folder = work / f"code{code}"
-    write_deck(folder, header, netlist,
-               {"code": code, "vlow": centre - span, "vhigh": centre + span, "cload": deck_value("cload")},
-               deck=CODE_DECK)
-    return code_line(run_ngspice(folder))
+    params = {"code": code, "vlow": centre - span, "vhigh": centre + span, "cload": deck_value("cload")}
+    return code_line(mended(folder, lambda extra: write_deck(folder, header, netlist, params, extra, CODE_DECK),
+                            lambda: run_ngspice(folder)))
 
 
 def find_array(work, header, netlist):
@@ -659,9 +665,11 @@ def find_array(work, header, netlist):
     import model_bench
 
     folder = work / "array"
-    model_bench.write_deck(folder, ARRAY_DECK, header, netlist,
-                           extra=[".meas tran bench_co param='0.25p * cap_carea / 1.5f'"])
-    text, _ = model_bench.simulate(folder)
+    text, _ = mended(folder,
+                     lambda extra: model_bench.write_deck(
+                         folder, ARRAY_DECK, header, netlist,
+                         extra=[".meas tran bench_co param='0.25p * cap_carea / 1.5f'", *extra]),
+                     lambda: model_bench.simulate(folder))
     segments, rest = model_bench.segment_lines(model_bench.read_windows(text))
     unit_cap = loopmeas.setting(loopmeas.read_settings(folder / "run.log"), "co")
     return fit_values(ArrayFit(segments=segments, rest=rest, unit_cap=unit_cap))

@@ -218,6 +218,18 @@ reaches the latch NMOS threshold. Then sigma² = S/(2·T_int).
 The effective γ of 1.4 to 1.6 comes from the kit's PSP model, whose channel
 noise gives about 1.2 and whose induced gate noise adds the rest.
 
+`make noise-trip` runs tt, VIN 0.7 V, 1 mA approached from above, so that the
+loop meets the code whose equilibrium lies nearest the high trip point, on a
+copy with a Gaussian source of each comparator's sigma in series with its input,
+a new value every cycle from the fixed seed (tests/cases/comparator_noise.patch,
+results/noise_trip.txt, extracted array). Code 92 held with its equilibrium 0.20
+mV inside the high trip point. With VOUT started at that equilibrium, noise set
+ABOVE at one edge, the count fell to 91, and code 91 then held for the 55 cycles
+of the next run with its equilibrium 1.71 mV inside (6.4 sigma with VOUT at the
+decision edges), a trip probability of 1e-10 a decision and about 200 s between
+noise trips. One noise trip thus returns the loop to a held code one step
+further inside.
+
 ### Real-number model
 
 `model/gaubrel_model.sv` is the regulator in real numbers around the counter's
