@@ -20,7 +20,7 @@ Verilator. The comparators' schematic carries estimated wire loads. Those of
 the phase generators and clock gates carry none yet, and neither do the lines
 from the phase generators to the array. "Model" means the real-number SystemVerilog model
 in Icarus, whose figures come from block benches run at the same corner.
-Unless stated otherwise the run is the sign-off run of commit 053a3b2
+Unless stated otherwise the run is the sign-off run of commit 9f3883f
 (``signoff run signoff/gaubrel.toml`` from ``.ci/run`` on a clean clone), in
 which every row of the specification was met.
 
@@ -150,6 +150,24 @@ yield-below``, 20 fixed-seed samples and the nominal run at VIN 0.8 V and
 0.2 mA, extracted) settled every run at code 10, the only code inside the window
 there, with errors of 4.36 to 6.00 mV from both sides.
 
+Comparator noise
+~~~~~~~~~~~~~~~~
+
+The comparators' decision noise is an estimate from .noise, not a simulated
+figure (``make comparator-noise``, schematic). The input pair, its tail and
+the reference decoupling are biased as at the start of integration, and the
+input-referred density S over 20 to 100 MHz gives σ² = S/(2·T_int) with the
+integration time T_int from a transient of the comparator. σ is 0.33 mV at
+tt, 0.30 mV at slow and 0.37 mV at fast for either comparator. Every
+regulation point prints its margin to each trip point in units of σ. In the
+sign-off run the nominal points hold 4.5 to 60 σ from the nearer trip point,
+rarer than one noise trip in 5 ms, and three of the twenty mismatch samples
+at tt, 1 mA hold 2.7 to 3.4 σ, about one trip in 5 to 70 µs. A trip counts
+one step towards the window's centre. A transient with noise sources of that
+σ at the comparator inputs (``make noise-trip``, extracted array) shows this
+at tt, VIN 0.7 V, 1 mA: code 92, 0.2 mV inside its trip point, tripped once
+and code 91 then held at 6.4 σ.
+
 Across the load range
 ---------------------
 
@@ -273,8 +291,9 @@ Block records).
 
 Not simulated:
 
-- Noise. ngspice has no periodic noise analysis and its devices are silent in
-  a transient, so no noise figure is given, and none was estimated from
+- Noise in a transient, except in one run with noise sources added (see
+  Comparator noise). ngspice has no periodic noise analysis and its devices
+  are silent in a transient, so the comparators' noise is an estimate from
   .noise.
 - Supply rejection, line transients and loads outside 0.2 to 1 mA.
 - VREF steps on transistors. They are model figures only.

@@ -242,8 +242,9 @@ and benches and working cases by hand.
        four points of a corner and sample share one trip ramp, and a run that
        only goes on while the loop counts lasts 0.8 us.
      - The README's CPU table, measured in the sign-off run of commit
-       053a3b2 on a clean clone with the model, logic, flow and faults
-       (67 minutes 22 seconds, 489 CPU minutes on 8 cores). The budget is not
+       9f3883f on a clean clone with the model, logic, flow and faults
+       (33 minutes 22 seconds, 205.7 CPU minutes on 8 cores, against 67
+       minutes 22 seconds and 489 CPU minutes for 053a3b2). The budget is not
        met: it stands in signoff/pending (ci_time_budget).
 
 Third round: the landed design and the plan for sign-off time, compact array and adaptive clock
@@ -298,8 +299,10 @@ circuits. AR marks a row found in the plan of a later stage.
        VOUT at its equilibrium, and is settled only when VOUT stayed within
        0.1 mV of it with neither comparator flag set over the judged cycles.
      - tests/test_settle.py (the two records must not settle);
-       ``make trip-check`` (results/trip_points.txt, the short bench against
-       a 0.1 mV ramp of the whole loop); error_mismatch of every sign-off run.
+       ``make trip-check`` (results/trip_points.txt, the short bench within
+       0.08 mV of a 0.1 mV ramp of the whole loop); error_mismatch of the
+       sign-off run of 9f3883f, where all 20 samples settled inside their own
+       trip points.
    * - DR-20
      - No estimate of the comparators' noise, while tt, VIN 0.7 V, 1 mA
        held 0.58 mV inside its trip point with 2 mV of ripple.
@@ -348,8 +351,9 @@ circuits. AR marks a row found in the plan of a later stage.
        0.01%. KLU with xtrtol=2 was 1.4 times faster but moved IVDD by
        0.99% at slow, 0.2 mA, and is not used.
      - ``make sim-settings`` (results/sim_settings.txt); the README's CPU
-       table and the wall and CPU time of the whole CI run; ci_time_budget
-       in signoff/pending while over budget.
+       table: 1.28 loop runs a regulation point and 205.7 CPU minutes for the
+       whole CI in the sign-off run of 9f3883f; ci_time_budget in
+       signoff/pending while over budget.
    * - AR-3
      - On-chip decoupling against the package bounce needs 100 to 400 pF,
        and a VOUT sense pin alone leaves the references' decoupling on the

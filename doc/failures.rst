@@ -249,6 +249,14 @@ Sign-off run over its time budget
    regulation points before the step and model runs: the order of the
    file does not decide the order of the runs. The rest lies in the
    regulation bench's 4.5 runs a point, and the budget stays open.
+   The budget was then cut to 30 minutes and 200 CPU minutes. The first
+   regulation run now starts at the code and equilibrium predicted from the
+   array at the corner and sample, the trip points come from a short bench of
+   the comparators, and the loop decks run with KLU. The run of 9f3883f took
+   33 minutes 22 seconds and 205.7 CPU minutes, with 1.28 loop runs a
+   regulation point. Its benches start in the order of the specification's
+   rows, so the step and model runs begin after the regulation points and the
+   slow step ends the run, and the three start-up runs take 44 CPU minutes.
 
 Segments alone mispredict the held equilibrium
    The first form of the predicted start took each code's current from the
@@ -286,10 +294,14 @@ Trip bench without the load capacitor
    the 1 ohm while the loop's 5 nF takes it. With the load capacitor on VOUT
    the bench meets the loop within 0.03 mV there.
 
-Trip ramp stopped at fast mismatch samples
+Short benches stopped by a time step too small
    Two of five fixed-seed samples at fast, VIN 0.7 V, 0.2 mA stopped the fine
-   trip ramp with a time step too small at node vdd. A ramp that stops so is
-   run again at a relative tolerance of 1e-4, which completed both.
+   trip ramp with a time step too small at node vdd, and in the first whole
+   CI run of the new bench the array bench of sample 5 at tt, VIN 0.8 V
+   stopped so at node vin, which left two error_mismatch points without a
+   value and the run in SIGNOFF FAIL. Each short bench of the settled bench
+   that stops so is now run again at a relative tolerance of 1e-4, which
+   completed all three.
 
 Truncation tolerance of 2 with KLU
    KLU with ``set xtrtol=2`` ran the loop 1.4 times faster and had met the

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-loop benches (startup, regulation, step) from ngspice output.
-
-The deck writes its waveforms with wrdata (single time scale, vector names on the
-first line) and echoes its set-up as "bench_NAME = value" lines into run.log. Every
-figure is taken from those two files, so a missing column, an unparsed line or a
-record too short for the 50 judged cycles raises MeasureError and no figure is printed.
-"""
+"""Figures of the whole-loop benches from their wrdata tables and bench_NAME log lines."""
 
 import math
 import os

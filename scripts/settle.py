@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Settled regulation: the loop at a held load, run until the code it keeps is its own.
-
-At 0.2 mA the output pole C/G is several microseconds, so we fast-forward the
-charge on the off-chip capacitor between short runs of the whole loop and leave
-every decision to the circuit. The trip points of the sample's own comparators
-are found first with VOUT forced on a slow ramp. Each run then starts from the
-code that the counter held at the end of the one before, with VOUT at the held
-code's projected equilibrium or on its trajectory half a microsecond before a
-trip point, and the figures are those of the last 50 cycles of the last run.
-"""
+"""Settled regulation: the loop at a held load, with the off-chip capacitor's charge fast-forwarded."""
 
 import fcntl
 import hashlib

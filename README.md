@@ -35,99 +35,110 @@ are schematics. Corners are those of the specification: tt (27 °C, VDD 1.2 V, V
 1.32 V, MIM wcs, VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the
 load over 0.2 and 1 mA.
 
-The figures below come from the sign-off run of commit 053a3b2, started by
-`.ci/run` on a clean clone with an empty HOME on an eight-core machine that ran
-nothing else. It met every row of the specification, with the quiescent
-stretch row missed, caught all four planted faults, and ended in SIGNOFF PASS
-for sc_array and for gaubrel after 67 minutes 22 seconds. The figures of the
-tables below, to the digits printed, are those that the README gave for the
-earlier run of 3afad57 (where the quiescent current was printed as 52.80 µA and
-this run gives 52.7845 µA), which ended in SIGNOFF FAIL only because the
-planted comparator fault stopped the model bench at the fast corner
-(doc/failures.rst, "Model bench stopped by the comparator fault"). The
-start-up record that now stops sooner gives the same settle_us.
-Every loop figure is from the extracted array: each run's netlist holds the
-merged extraction with its 802 capacitors. signoff's table writes "met on the
-schematic" beside these rows because the other three blocks have no layout and
-are simulated from their schematics.
+Every figure in this section comes from the sign-off run of commit 9f3883f,
+started by `.ci/run` on a clean clone with an empty HOME on an eight-core
+machine, unless a row names another run. That run met every row of the
+specification with the quiescent stretch row missed, caught all four planted
+faults, and ended in SIGNOFF PASS for sc_array and for gaubrel. Every loop
+figure is from the extracted array: each run's netlist holds the merged
+extraction with its 802 capacitors. signoff's table writes "met on the
+schematic" beside these rows because the other three blocks have no layout
+and are simulated from their schematics.
 
-| Figure | Limit | Value (worst over the run) | Point | Source, run |
+| Figure | Limit | Value (worst over the run) | Point | Source |
 |---|---|---|---|---|
-| Error over the held cycles (error_mv) | ≤ 30 mV | 19.54 mV | tt, VIN 0.7 V, 1 mA | extracted array, sign-off run of 053a3b2 |
-| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 19.66 mV | same point, sample 5 | same |
-| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 19.54 mV | tt, VIN 0.7 V, 1 mA | same |
-| Code change over the held cycles (code_span) | 0 | 0 at every point | | same |
-| Ripple (ripple_mv) | ≤ 5 mV | 2.13 mV | fast, VIN 0.7 V, 1 mA | same |
-| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 86.09 % | slow, VIN 0.7 V | same |
-| Quiescent current (iq_ua) | ≤ 80 µA | 52.78 µA | tt, VIN 0.8 V, 0.2 mA | same |
-| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 41.24 mV (35.29 at tt, 34.75 at fast) | slow | same |
-| Back in the window (recovery_us) | ≤ 3 µs | 1.24 µs (1.02 at tt, 0.92 at fast) | slow | same |
-| Settled after the step (settle_us) | ≤ 8 µs | 1.91 µs (1.05 at tt, 0.95 at fast) | slow | same |
-| Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.51 µs at tt, 3.31 µs at slow, 4.35 µs at fast | | same |
-| Model against transistors, step undershoot (undershoot_delta_mv) | ≤ 15 mV | 2.54 mV (0.88 at tt, 0.58 at fast) | slow | model and extracted array, sign-off run of 053a3b2 |
-| Model's settled error over 0.2 to 1 mA (model_error, own row) | ≤ 30 mV | 19.90 mV (19.61 at tt, 18.08 at fast) | slow | model, same run |
-| Clock gate output while gated off (gate_glitch, own row) | ≤ 0.2 V | 0.023 V | tt | schematic, same run |
-| Counter bench failures (logic.failures) | 0 | 0 | | RTL in the model, Icarus, same run |
-| Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | | RTL, Icarus, same run |
-| Setup slack at slow, hold slack at fast, 5% derate (flow) | ≥ 0 ns | 2.66 ns, 0.11 ns | | routed counter, OpenROAD, same run |
-| Detailed-route violations (flow.route_violations) | 0 | 0 | | same |
-| Restarts at the crossing point | | 2 in 4 runs (code 12 to 10, one count at each of two crossings), error 5.50 mV, equilibrium 4.78 mV | fast, VIN 0.8 V, 0.2 mA | extracted array, `make regulation-edge` (results/regulation_fast_edge.txt) |
+| Error over the held cycles (error_mv) | ≤ 30 mV | 18.58 mV | fast, VIN 0.7 V, 1 mA | extracted array |
+| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 18.55 mV | tt, VIN 0.8 V, 1 mA, sample 5 | extracted array |
+| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 18.13 mV | fast, VIN 0.7 V, 1 mA | extracted array |
+| Code change over the held cycles (code_span) | 0 | 0 at every point | | extracted array |
+| Ripple (ripple_mv) | ≤ 5 mV | 1.78 mV | tt, VIN 0.7 V, 1 mA | extracted array |
+| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 86.24 % | slow, VIN 0.7 V | extracted array |
+| Quiescent current (iq_ua) | ≤ 80 µA | 52.79 µA | tt, VIN 0.8 V, 0.2 mA | extracted array |
+| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 41.24 mV (35.29 at tt, 34.75 at fast) | slow | extracted array |
+| Back in the window (recovery_us) | ≤ 3 µs | 1.24 µs (1.02 at tt, 0.92 at fast) | slow | extracted array |
+| Settled after the step (settle_us) | ≤ 8 µs | 1.91 µs (1.05 at tt, 0.95 at fast) | slow | extracted array |
+| Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.51 µs at tt, 3.31 µs at slow, 4.35 µs at fast | | extracted array |
+| Model against transistors, step undershoot (undershoot_delta_mv) | ≤ 15 mV | 2.54 mV (0.88 at tt, 0.58 at fast) | slow | model and extracted array |
+| Model's settled error over 0.2 to 1 mA (model_error, own row) | ≤ 30 mV | 19.90 mV (19.61 at tt, 18.08 at fast) | slow | model |
+| Clock gate output while gated off (gate_glitch, own row) | ≤ 0.2 V | 0.023 V | tt | schematic |
+| Counter bench failures (logic.failures) | 0 | 0 | | RTL in the model, Icarus |
+| Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | | RTL, Icarus |
+| Setup slack at slow, hold slack at fast, 5% derate (flow) | ≥ 0 ns | 2.66 ns, 0.11 ns | | routed counter, OpenROAD |
+| Detailed-route violations (flow.route_violations) | 0 | 0 | | routed counter |
 
-Regulation points of that run (trip points, figures over the last 50 cycles of the
-last run, the held code, restarts and runs; efficiency where its row applies, at
-1 mA, and the quiescent current at its one point):
+Regulation points of that run: the sample's own trip points, the figures over
+the last 50 cycles of the last run, efficiency where its row applies (1 mA),
+the quiescent current at its one point, the held code with the restarts and
+runs it took, and the smaller noise margin in units of the comparator's sigma.
 
-| Point | Trip points | Error | Equilibrium | Ripple | Efficiency | Quiescent | Code, restarts, runs |
-|---|---|---|---|---|---|---|---|
-| tt, VIN 0.7 V, 0.2 mA | −20.58 / +20.12 mV | 11.27 mV | 10.87 mV | 0.26 mV |  |  | 17, 3, 4 |
-| tt, VIN 0.8 V, 0.2 mA | −20.58 / +20.12 mV | 0.46 mV | 0.62 mV | 0.27 mV |  | 52.8 µA | 11, 3, 4 |
-| tt, VIN 0.7 V, 1 mA | −20.58 / +20.12 mV | 19.54 mV | 19.54 mV | 1.99 mV | 86.7 % |  | 92, 2, 5 |
-| tt, VIN 0.8 V, 1 mA | −20.58 / +20.12 mV | 17.52 mV | 17.61 mV | 1.85 mV | 89.1 % |  | 61, 2, 4 |
-| slow, VIN 0.7 V, 0.2 mA | −20.08 / +20.13 mV | 2.00 mV | 2.51 mV | 0.22 mV |  |  | 22, 2, 3 |
-| slow, VIN 0.8 V, 0.2 mA | −20.08 / +20.13 mV | 5.99 mV | 7.69 mV | 0.30 mV |  |  | 15, 2, 3 |
-| slow, VIN 0.7 V, 1 mA | −20.08 / +20.13 mV | 4.31 mV | 4.91 mV | 1.74 mV | 86.1 % |  | 111, 2, 3 |
-| slow, VIN 0.8 V, 1 mA | −20.08 / +20.13 mV | 4.27 mV | 5.55 mV | 1.62 mV | 88.8 % |  | 74, 2, 3 |
-| fast, VIN 0.7 V, 0.2 mA | −21.08 / +19.62 mV | 14.21 mV | 13.85 mV | 0.31 mV |  |  | 15, 3, 5 |
-| fast, VIN 0.8 V, 0.2 mA | −21.08 / +19.62 mV | 5.50 mV | 4.78 mV | 0.36 mV |  |  | 10, 2, 4 |
-| fast, VIN 0.7 V, 1 mA | −21.08 / +19.62 mV | 18.21 mV | 18.04 mV | 2.13 mV | 86.4 % |  | 82, 1, 5 |
-| fast, VIN 0.8 V, 1 mA | −21.08 / +19.62 mV | 19.13 mV | 19.12 mV | 2.04 mV | 88.1 % |  | 55, 1, 4 |
+| Point | Trip points | Error | Equilibrium | Ripple | Efficiency | Quiescent | Code, restarts, runs | Noise margin, sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt, VIN 0.7 V, 0.2 mA | −20.40 / +19.75 mV | 10.27 mV | 10.84 mV | 0.35 mV |  |  | 17, 0, 1 | 27.2 |
+| tt, VIN 0.8 V, 0.2 mA | −20.40 / +19.75 mV | 0.76 mV | 0.63 mV | 0.23 mV |  | 52.8 µA | 11, 1, 2 | 60.2 |
+| tt, VIN 0.7 V, 1 mA | −20.40 / +19.75 mV | 18.07 mV | 18.05 mV | 1.78 mV | 86.7 % |  | 91, 0, 1 | 6.4 |
+| tt, VIN 0.8 V, 1 mA | −20.40 / +19.75 mV | 17.85 mV | 17.63 mV | 1.53 mV | 89.3 % |  | 61, 0, 1 | 8.0 |
+| slow, VIN 0.7 V, 0.2 mA | −20.10 / +20.05 mV | 2.07 mV | 2.23 mV | 0.19 mV |  |  | 22, 0, 1 | 58.5 |
+| slow, VIN 0.8 V, 0.2 mA | −20.10 / +20.05 mV | 5.82 mV | 6.41 mV | 0.40 mV |  |  | 15, 0, 1 | 44.8 |
+| slow, VIN 0.7 V, 1 mA | −20.10 / +20.05 mV | 4.39 mV | 4.36 mV | 1.35 mV | 86.2 % |  | 111, 0, 1 | 51.2 |
+| slow, VIN 0.8 V, 1 mA | −20.10 / +20.05 mV | 4.25 mV | 4.35 mV | 1.72 mV | 88.8 % |  | 74, 0, 1 | 51.5 |
+| fast, VIN 0.7 V, 0.2 mA | −21.00 / +19.14 mV | 13.83 mV | 13.81 mV | 0.29 mV |  |  | 15, 0, 1 | 14.9 |
+| fast, VIN 0.8 V, 0.2 mA | −21.00 / +19.14 mV | 5.02 mV | 4.74 mV | 0.31 mV |  |  | 10, 0, 1 | 39.6 |
+| fast, VIN 0.7 V, 1 mA | −21.00 / +19.14 mV | 18.58 mV | 18.13 mV | 1.52 mV | 86.6 % |  | 82, 0, 1 | 4.5 |
+| fast, VIN 0.8 V, 1 mA | −21.00 / +19.14 mV | 14.14 mV | 13.61 mV | 1.50 mV | 88.7 % |  | 54, 0, 1 | 16.9 |
 
 Mismatch samples of that run at tt (error_mismatch, five fixed-seed samples a
-point, all settled; "at a trip point" counts the samples settled on the path to
-one, with the equilibrium at most 1 mV beyond the sample's own trip point):
+point). Every sample settled with its equilibrium inside its own trip points,
+none past one. The samples' trip points (low / high, mV) are −21.00/+18.15,
+−20.50/+19.85, −20.30/+18.45, −19.20/+19.05 and −22.20/+20.05.
 
-| Point | Samples settled | Error, worst | Equilibrium, worst | Codes | Trip points of samples 1 to 5 (low / high, mV) |
-|---|---|---|---|---|---|
-| tt, VIN 0.7 V, 0.2 mA | 5 of 5 (0 at a trip point) | 11.34 mV | 10.97 mV | 17 to 17 | −18.58/+19.12; −23.08/+20.12; −21.58/+19.62; −20.58/+18.62; −20.08/+19.62 |
-| tt, VIN 0.8 V, 0.2 mA | 5 of 5 (0 at a trip point) | 0.78 mV | 0.94 mV | 11 to 11 | same |
-| tt, VIN 0.7 V, 1 mA | 5 of 5 (3 at the high trip point, 0.06 to 0.87 mV beyond it) | 19.66 mV | 19.68 mV | 92 to 92 | same |
-| tt, VIN 0.8 V, 1 mA | 5 of 5 (0 at a trip point) | 17.86 mV | 17.96 mV | 61 to 61 | same |
+| Point | Samples settled | Error, worst | Equilibrium, worst | Codes | Runs of the five | Noise margin, least, sigma |
+|---|---|---|---|---|---|---|
+| tt, VIN 0.7 V, 0.2 mA | 5 of 5 | 11.02 mV | 10.95 mV | 17 to 17 | 7 | 23.0 |
+| tt, VIN 0.8 V, 0.2 mA | 5 of 5 | 1.08 mV | 0.95 mV | 11 to 11 | 10 | 55.9 |
+| tt, VIN 0.7 V, 1 mA | 5 of 5 | 18.12 mV | 18.17 mV | 90 to 91 | 5 | 2.7 |
+| tt, VIN 0.8 V, 1 mA | 5 of 5 | 18.55 mV | 17.98 mV | 61 to 61 | 6 | 2.7 |
+
+The settled points moved from those of the earlier bench (sign-off run of
+053a3b2) in two ways. The trip points at 0.1 mV a cycle lie up to 0.5 mV
+nearer the window's centre than those read at 0.5 mV a cycle, so at tt, VIN
+0.7 V, 1 mA the code kept before (92, equilibrium +19.54 mV) now lies only
+0.2 mV inside the high trip point, and the bench, which walks from the
+technique's own code to the first code inside, starts at 91. At fast, VIN
+0.8 V, 1 mA it keeps 54 where the earlier bench kept 55.
+
+The noise margins are an estimate. Every other point holds 4.5 to 60 sigma from both
+trip points, so a noise trip there is rarer than once in 5 ms. Three mismatch samples at tt, 1 mA hold only 2.7 to 3.4 sigma inside
+their high trip point (sample 3 at VIN 0.7 V and samples 1 and 3 at VIN 0.8 V),
+where noise would trip the comparator about once in 5 to 70 µs. Each such
+trip counts one step down, to a code further inside, as the noise transient
+below shows at the nominal point.
 
 The quiescent current at tt rose from 37.6 µA in the first cut's sign-off run
-(schematic array) to 52.8 µA in this run (extracted array), which misses the
-40 µA stretch row: the comparators draw 2.4 µA more each (`make comparator`,
+(schematic array) to 52.8 µA on the extracted array, which misses the 40 µA
+stretch row: the comparators draw 2.4 µA more each (`make comparator`,
 schematic) and the drawn gate lines add their wiring.
 
 Efficiency at slow fell from 91.3 % on the schematic with estimated wire loads
-(first cut's sign-off run) to 86.1 % on the extracted array in this run: the drawn
-array carries 8.0 pF of wiring (7,989 fF in 802 capacitors, `make
-array-extracted`, extracted), about five times the estimate, with 5.7 pF of it
-on the 28 gate lines, and the PMOS lines charge theirs from VIN into ground
-every cycle. The fast corner, at VDD 1.32 V and VIN
-0.7 V, has the least margin after slow: 86.4 % in the same run.
+(first cut's sign-off run) to 86.2 % on the extracted array: the drawn array
+carries 8.0 pF of wiring (7,989 fF in 802 capacitors, `make array-extracted`,
+extracted), about five times the estimate, with 5.7 pF of it on the 28 gate
+lines, and the PMOS lines charge theirs from VIN into ground every cycle. The
+phase generators and clock gates still carry no wire loads (wire_loads in
+signoff/pending).
 
 The drawn array alone is signed off by `signoff run signoff/sc_array.toml`
-(SIGNOFF PASS in the CI run of 053a3b2): DRC clean, LVS matched, and the locked
-row unit_conductance at 55.9, 77.5 and 60.1 µS per unit at tt, slow and fast
-(extracted, merged netlist) against at least 40 µS, with the planted layout fault
-(layout_gate_swap) caught by LVS in the same run. LVS does not compare the
-isolbox's well diodes and ties: signoff refuses the kit's isolbox in a
-schematic and Magic does not extract it, so the array's schematic leaves it
-out, and `make layout-wells` traces every NWell and buried-layer region to VIN
-and every isolated p-well to VOUT in its place (a 'tool:' row,
-array_isolbox_lvs, in signoff/pending). The drawn array covers 350 by 454 µm
-(0.159 mm², sc_array.area_um2 of the same run, drawn layout), against 0.06 mm² for the whole macro; that
-row is open as well (array_area_budget).
+(SIGNOFF PASS in the same run): DRC clean, LVS matched, and the locked row
+unit_conductance at least 55.9 µS per unit over tt, slow and fast (extracted,
+merged netlist) against at least 40 µS, with the planted layout fault
+(layout_gate_swap) caught by LVS. LVS does not compare the isolbox's well
+diodes and ties. signoff refuses the kit's isolbox in a schematic, and its LVS
+extracts the array with Magic, whose netlist holds no isolbox or well diode, so
+the array's schematic leaves the isolbox out and `make layout-wells` traces
+every NWell and buried-layer region to VIN and every isolated p-well to VOUT in
+its place (a 'tool:' row, array_isolbox_lvs, in signoff/pending). The drawn
+array covers 350 by 454 µm (0.159 mm², sc_array.area_um2, drawn layout),
+against 0.06 mm² for the whole macro, and that row is open as well
+(array_area_budget).
 
 ![sc_array layout](doc/sc_array_layout.png)
 
@@ -254,8 +265,9 @@ worst settled error is held to 30 mV by a row of our own (model_error), so a
 comparator fault reruns the block benches and the model but not the loop.
 The datasheet's load-range and VREF plots come from it.
 
-Figures of the model benches in the sign-off run of 053a3b2 (block benches on
-the extracted array and schematic comparators, then the model):
+Figures of the model benches in the sign-off run of 9f3883f (block benches on
+the extracted array and schematic comparators, then the model), equal to those
+of the run of 053a3b2:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -277,7 +289,7 @@ The offset current at slow is negative: the straight line through the two VOUT
 levels holds between 0.48 and 0.52 V, and the step's dip to 0.46 V and the
 0.55 V VREF steps extrapolate it. The segment loss is taken at the corner's own
 VIN, so the model's efficiency at fast and VIN 0.7 V (84.85 %) reads below the
-transistors' 86.36 % at that point, and it is not a row. At tt the model's code
+transistors' 86.58 % at that point, and it is not a row. At tt the model's code
 after the load step follows the transistors' cycle for cycle.
 
 ### Counter logic and flow
@@ -299,7 +311,7 @@ idle cycle toggles one inverter, the two flag samplers and the clock gate
 
 | Figure | Value | Source, run |
 |---|---|---|
-| Logic bench failures, 11 scenarios | 0 | RTL in the model, Icarus, sign-off run of 053a3b2 |
+| Logic bench failures, 11 scenarios | 0 | RTL in the model, Icarus, sign-off run of 9f3883f |
 | Unknown outputs after reset | 0 | RTL, Icarus, same run |
 | Setup slack, slow library (1.08 V, 125 °C) | 2.66 ns | routed counter, OpenSTA in the flow, same run |
 | Hold slack, fast library (1.32 V, −40 °C) | 0.11 ns | same |
@@ -324,11 +336,11 @@ must turn a passing row into a failing one.
 |---|---|---|---|
 | layout_gate_swap | NA and NB gate taps swapped in every unit of the drawn array | LVS | sc_array |
 | comparator_finger_width | the comparator's SIG input device given its finger width (2 µm) where the kit takes the total of eight fingers | model_error (the block benches, schematic comparators, read trip points 116 to 177 mV below their references, and the model's error reaches 135 to 189 mV over the three corners, with 3 unsettled model runs at fast; also `make model-fault`) | gaubrel |
-| clock_gate_latch_phase | the clock gate's enable latch clocked by CLK and CLKB the wrong way round | gate_glitch (GCLK rises to 0.67 to 0.79 V while gated off, schematic, against at most 0.2 V) | gaubrel |
+| clock_gate_latch_phase | the clock gate's enable latch clocked by CLK and CLKB the wrong way round | gate_glitch (GCLK rises to 0.73 to 0.88 V while gated off, schematic, against at most 0.2 V) | gaubrel |
 | counter_clamp_dropped | CODE = N + K without its clamp at 127 | logic_bench (1609 failed checks, RTL in the model, Icarus) | gaubrel |
 
 Every figure of this table is from the fault runs of the sign-off run of
-053a3b2, in which all four faults were caught.
+9f3883f, in which all four faults were caught.
 
 A slip in the phase generator's non-overlap sense was tried first as the
 second circuit fault, in three forms: each NAND sensing the other side's
@@ -386,7 +398,7 @@ The datasheet, doc/datasheet.rst, gives the macro's pins, operating conditions,
 electrical table over the corners and its plots. `make datasheet
 DATASHEET_SPEC=... DATASHEET_RUN=...` writes its tables (doc/tables) and plots
 (doc/plots) from the output of a whole sign-off run of signoff/gaubrel.toml;
-those committed come from the run of 053a3b2.
+those committed come from the run of 9f3883f.
 
 ## Getting started
 
@@ -414,52 +426,46 @@ layout-wells array-extracted`), and then runs `signoff run` whole on
 
 ## Simulation time
 
-The loop has 386 PSP instances with the merged extracted array and the counter in
-Verilator. The drawn array's 802 capacitors cost about 8% more CPU than the
-schematic array: the first run (1.2 µs) of the point tt, VIN 0.7 V, 1 mA from the
-sign-off run of b1ebc2e, run again with `ngspice -b` from its own deck, took 178 s
-of ngspice analysis time on the merged extraction and 166 s with
-circuits/sc_array.spice in its place, the two run side by side on an otherwise
-idle eight-core machine; within the sign-off run the same deck took 242 s.
+The loop has 386 PSP instances with the merged extracted array and the counter
+in Verilator. The budget for the whole of `.ci/run` on a clean clone, set-up and
+tests included, is 30 minutes on eight cores and 200 CPU minutes, so that a
+two-core machine still lands within CI's 120 minutes.
 
-Measured in the sign-off run of commit 053a3b2, started by `.ci/run` on a clean
-clone on an eight-core machine with nothing else running. The whole CI took
-67 minutes 22 seconds of wall time and 489 minutes of CPU (`time .ci/run`):
-about 3 minutes for set-up, tests, layout, extraction and the sc_array
-configuration, 62 minutes for the gaubrel rows (3,707 s) and 221 s for its
-three faults. The start-up runs began first, then the regulation points; the
-step and model benches started only as regulation points ended, although
-signoff/gaubrel.toml lists the regulation bench last: the order of the file
-does not decide the order of the runs. Every run's wall time below
-is that of a run sharing the eight cores with seven others, so it is close to
-its CPU time:
+The sign-off run of commit 9f3883f (`.ci/run` on a clean clone with an empty
+HOME, eight cores, nothing else running) took 33 minutes 22 seconds of wall
+time and 205.7 CPU minutes (12,277 s user and 66 s system, `/usr/bin/time`),
+against 67 minutes 22 seconds and 489 CPU minutes for the run of 053a3b2 before
+it. Both figures are over the budget, by 11% and 3%, and ci_time_budget stays in
+signoff/pending. Of the wall time, set-up, tests, layout and the sc_array
+configuration took about 3 minutes, the gaubrel rows 1,752 s and its faults
+174 s. signoff started the benches in the order of the specification's rows
+(start-up, regulation, step, model, logic, flow, then our own rows), so the
+step and model runs began only as the regulation points ran out and the slow
+corner's step ended the rows about 12 minutes after the last start-up run.
 
-| Bench | Runs in the sign-off | Simulated per run | Measured | Architecture's budget |
+| Bench | Runs in the sign-off | Simulated per run | CPU, run of 9f3883f | CPU, run of 053a3b2 |
 |---|---|---|---|---|
-| regulation | 32 points (12 nominal, 20 mismatch samples), 143 ngspice runs | 8 trip ramps of 1.06 µs (one per corner and sample), then 3 to 6 runs of 1.2 or 0.8 µs a point | 21,897 s (6.1 h) of ngspice analysis time in all | 3.1 h |
-| startup | 3 | 8 µs at tt, 5.5 µs at slow, 6.5 µs at fast (checked every 0.5 µs from 5.5 µs on) | 16 to 21 minutes a run, 0.91 h in all | 0.8 h |
-| step | 3 | 3.5 to 4.5 µs, stopped once held | 7 to 12 minutes a run, 0.46 h in all | 0.45 h |
-| model | 3 | block benches, then 2.5 µs of loop (the step 0.5 µs in) and the model | 62 to 68 s of block benches and 318 to 407 s of transistor step a corner (block_cpu_s, step_cpu_s), 0.36 h in all | 0.3 h |
-| model_range | 3 | block benches, then 36 settled model runs and 3 VREF steps in Icarus | 115 to 117 s a corner | part of the model's |
-| faults | 3 in gaubrel, 1 in sc_array | model_range, clock_gate and logic again | 221 s and 7 s of checks | 0.3 h |
-| flow, logic, clock_gate | 1, 1, 3 | OpenROAD at two library corners; 11 scenarios and the reset test; 240 ns | 101 s, 2 s and 3 s a corner | 0.3 h with the array alone |
-| sc_array configuration | 3 corners, DRC, LVS, one fault | | 76 s of rows | part of 0.3 h |
+| regulation | 32 points (12 nominal, 20 mismatch samples): 41 loop runs of 1.2 µs, 35 code benches of 0.2 µs, and per corner and sample 8 trip benches (two ramps), 16 array benches and 8 .noise runs | 1.28 loop runs a point | 6,584 s (110 min), the points' own cpu_s | 21,897 s (6.1 h) of analysis time, 4.5 runs a point |
+| startup | 3 | 8 µs at tt, 5.5 µs at slow, 6.5 µs at fast | 1,002, 852 and 760 s (44 min) | 0.91 h |
+| step | 3 | 3.5 to 4.5 µs, stopped once held | 493, 583 and 407 s (25 min) | 0.46 h |
+| model | 3 | block benches, then 2.5 µs of loop and the model | 53 to 56 s of block benches and 267 to 313 s of transistor step a corner (17 min) | 0.36 h |
+| model_range | 3 | block benches, 36 settled model runs and 3 VREF steps in Icarus | 101 to 109 s a corner | 115 to 117 s a corner |
+| faults | 3 in gaubrel, 1 in sc_array | model_range, clock_gate and logic again | 174 s and 5 s of checks (wall) | 221 s and 7 s |
+| flow, logic, clock_gate | 1, 1, 3 | OpenROAD at two library corners; 11 scenarios and the reset test; 240 ns | 120 s, 1 s and 2 to 3 s a corner | 101 s, 2 s and 3 s |
 
-The regulation bench takes twice its budget: 4.5 runs a point where the budget
-counted about 3, and about 150 s of CPU per run where the first cut measured
-84 to 115 s per µs with about 70% of the cores busy. The whole CI thus stays
-over its 60 minutes on this machine, and the budget stands open in
-signoff/pending. The start-up (0.91 h against 0.8 h), the step (0.46 h against
-0.45 h) and the model bench (0.36 h against 0.3 h) are over their budgets as
-well. The run before, of 3afad57, took 69 minutes 8 seconds and 508
-CPU minutes; the start-up record that stops at the first 0.5 µs check after its
-hold took about 11 CPU minutes of that difference. The CI run of 2b5e446,
-whose change from 053a3b2 is in the documents and the pending list alone, gave
-every figure and fault result again with the same 143 regulation runs, but
-took 85 minutes 13 seconds and 614 CPU minutes: its regulation runs took
-27,620 s of analysis time against 21,897 s, about 26% more for the same
-simulation, so the speed of this machine varied by that much between the two
-runs. A machine with two cores will take about four times as long.
+The start-up, step and model figures are the wall time of single-threaded runs
+on a loaded machine, close to their CPU time. The regulation bench fell from
+6.1 h to 110 minutes in three steps: its first run starts at the code and
+equilibrium predicted from the array at the corner and sample, so 23 of 32
+points settle in their first run (the nine that took two are at tt, where the
+code bench put the equilibrium 0.6 to 1.5 mV below the loop's); its trip points
+come from a short bench at 35 CPU s a sample instead of a 1.06 µs ramp of the
+whole loop; and the loop decks run with KLU, 1.15 times faster with every
+supply current within 0.01% (results/sim_settings.txt). KLU with
+`xtrtol=2`, 1.4 times faster, moved IVDD by 0.99% at slow, 0.2 mA and was not
+kept. The remaining time is in the three start-up runs (44 minutes), whose
+record cannot be cut, and in the step and model runs that start last. A
+machine with two cores takes about four times as long as this one.
 
 ## Pins
 
