@@ -163,8 +163,9 @@ points, because the loop holds the first such code that it meets. That code is
 then measured with all its segments switching together on the load capacitor
 (benches/array_code.sp, VOUT at two levels 10 mV either side of the
 prediction), which corrects the segments' sum by up to 5.6 mV at fast,
-0.2 mA. The first run starts at that code with VOUT at its equilibrium and
-lasts 1.2 µs.
+0.2 mA. At tt, though, it puts the equilibrium 0.2 to 1.8 mV below the loop's
+(sign-off run of 9f3883f), so nine tt points take a second run. The first run
+starts at that code with VOUT at its equilibrium and lasts 1.2 µs.
 
 Over the cycles that held the final code the bench projects the code's
 equilibrium, V∞ = mean VOUT + (C/G)·dVOUT/dt, with G from the array benches. A
