@@ -274,7 +274,7 @@ Code bench low at tt
    In the sign-off run of 9f3883f the code bench put the held equilibrium
    within 0.2 mV of the loop's at fast and 0.1 to 1.2 mV below it at slow,
    but 0.2 to 1.8 mV below it at every tt point, so the first run at nine of
-   the twenty tt points ended more than 1 mV from its equilibrium and took a
+   the twenty-four tt points ended more than 1 mV from its equilibrium and took a
    second run. The segments' sum was within 0.8 mV at tt. Neither the
    capacitor's charge correction (removing it moved the figure by under
    0.05 mV) nor the comparators' clock and supply load (added to the bench at

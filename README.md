@@ -459,7 +459,7 @@ on a loaded machine, close to their CPU time. The regulation bench fell from
 6.1 h to 110 minutes in three steps: its first run starts at the code and
 equilibrium predicted from the array at the corner and sample, so 23 of 32
 points settle in their first run (the nine that took two are at tt, where the
-code bench put the equilibrium 0.6 to 1.5 mV below the loop's); its trip points
+code bench put the equilibrium 1.2 to 1.8 mV below the loop's); its trip points
 come from a short bench at 35 CPU s a sample instead of a 1.06 µs ramp of the
 whole loop; and the loop decks run with KLU, 1.15 times faster with every
 supply current within 0.01% (results/sim_settings.txt). KLU with
