@@ -20,13 +20,15 @@ regulation-edge: cosim array-extracted
 	  grep -vE '^(Not a sign-off|$$)' $(LOOP_BUILD)/edge.txt; } > results/regulation_fast_edge.txt
 	@cat results/regulation_fast_edge.txt
 
+# the project with its drawn array in folder $(1), patch $(2) applied and the counter rebuilt
+patched_copy = rm -rf $(1) && mkdir -p $(1) && \
+	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(1) && \
+	cp --parents -r build/layout build/extracted $(1) && \
+	cd $(1) && patch -s -p1 < $(2) && $(MAKE) -s cosim
+
 # the same point with the counter's outputs frozen at PRESET: its rows must fail
 regulation-frozen: array-extracted
-	rm -rf $(LOOP_BUILD)/frozen
-	mkdir -p $(LOOP_BUILD)/frozen
-	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(LOOP_BUILD)/frozen
-	cp --parents -r build/layout build/extracted $(LOOP_BUILD)/frozen
-	cd $(LOOP_BUILD)/frozen && patch -s -p1 < tests/cases/frozen_counter.patch && $(MAKE) -s cosim
+	$(call patched_copy,$(LOOP_BUILD)/frozen,tests/cases/frozen_counter.patch)
 	cd $(LOOP_BUILD)/frozen && signoff sim signoff/gaubrel.toml regulation $(FAST_LIGHT) --samples 0 \
 	  > ../frozen.txt 2>&1 || true
 	@{ echo "# Written by make regulation-frozen: the fast point of make regulation-edge on a copy"; \
@@ -100,11 +102,7 @@ trip-check: cosim array-extracted
 # its input (tests/cases/comparator_noise.patch on a copy)
 .PHONY: noise-trip
 noise-trip: array-extracted
-	rm -rf $(LOOP_BUILD)/noise
-	mkdir -p $(LOOP_BUILD)/noise
-	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(LOOP_BUILD)/noise
-	cp --parents -r build/layout build/extracted $(LOOP_BUILD)/noise
-	cd $(LOOP_BUILD)/noise && patch -s -p1 < tests/cases/comparator_noise.patch && $(MAKE) -s cosim
+	$(call patched_copy,$(LOOP_BUILD)/noise,tests/cases/comparator_noise.patch)
 	cd $(LOOP_BUILD)/noise && GAUBREL_APPROACH=above signoff sim signoff/gaubrel.toml regulation --corner tt \
 	  --at vin=0.7 --at iload=1e-3 --samples 0 > ../noise.txt 2>&1 || true
 	@{ echo "# Written by make noise-trip: GAUBREL_APPROACH=above signoff sim signoff/gaubrel.toml regulation"; \
