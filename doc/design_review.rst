@@ -244,8 +244,10 @@ and benches and working cases by hand.
      - The README's CPU table, measured in the sign-off run of commit
        9f3883f on a clean clone with the model, logic, flow and faults
        (33 minutes 22 seconds, 205.7 CPU minutes on 8 cores, against 67
-       minutes 22 seconds and 489 CPU minutes for 053a3b2). The budget is not
-       met: it stands in signoff/pending (ci_time_budget).
+       minutes 22 seconds and 489 CPU minutes for 053a3b2). The CI run of
+       c127457, the same simulation, took 29 minutes 22 seconds and 188.7 CPU
+       minutes. The margin lies inside the machine's run-to-run variation, so
+       the budget stays in signoff/pending (ci_time_budget).
 
 Third round: the landed design and the plan for sign-off time, compact array and adaptive clock
 ------------------------------------------------------------------------------------------------

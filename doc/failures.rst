@@ -257,6 +257,9 @@ Sign-off run over its time budget
    regulation point. Its benches start in the order of the specification's
    rows, so the step and model runs begin after the regulation points and the
    slow step ends the run, and the three start-up runs take 44 CPU minutes.
+   The CI run of c127457, the same simulation with every figure the same,
+   took 29 minutes 22 seconds and 188.7 CPU minutes, inside the budget by less
+   than the machine's speed varies from run to run.
 
 Segments alone mispredict the held equilibrium
    The first form of the predicted start took each code's current from the

@@ -436,8 +436,12 @@ The sign-off run of commit 9f3883f (`.ci/run` on a clean clone with an empty
 HOME, eight cores, nothing else running) took 33 minutes 22 seconds of wall
 time and 205.7 CPU minutes (12,277 s user and 66 s system, `/usr/bin/time`),
 against 67 minutes 22 seconds and 489 CPU minutes for the run of 053a3b2 before
-it. Both figures are over the budget, by 11% and 3%, and ci_time_budget stays in
-signoff/pending. Of the wall time, set-up, tests, layout and the sc_array
+it. Both figures are over the budget, by 11% and 3%. The CI run of c127457,
+whose change from 9f3883f lies in documents and a make target outside CI, gave
+every figure again to the digit and took 29 minutes 22 seconds and 188.7 CPU
+minutes (11,264 s user and 55 s system), within both budgets, with every
+ngspice run about 8% faster. The margin is smaller than the speed of this
+machine varies between runs, so ci_time_budget stays in signoff/pending. Of the wall time, set-up, tests, layout and the sc_array
 configuration took about 3 minutes, the gaubrel rows 1,752 s and its faults
 174 s. signoff started the benches in the order of the specification's rows
 (start-up, regulation, step, model, logic, flow, then our own rows), so the
