@@ -6,9 +6,6 @@ import hashlib
 import math
 import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import loopmeas  # noqa: E402
 from loopmeas import MeasureError  # noqa: E402
 
@@ -25,7 +23,6 @@ TRIP_DECK = ROOT / "benches" / "trips.sp"
 ARRAY_DECK = ROOT / "benches" / "model" / "array.sp"
 CODE_DECK = ROOT / "benches" / "array_code.sp"
 NOISE_DECK = ROOT / "benches" / "blocks" / "comparator_noise.sp"
-SPICEINIT = ROOT / "benches" / "blocks" / "spiceinit"
 
 VREF = 0.5
 WINDOW_HALF = 0.020
@@ -540,54 +537,15 @@ def header_value(text, name):
 
 def deck_value(name, deck=DECK):
     """A number that the regulation deck sets on its .param lines, such as cload."""
-    import model_bench
-
-    match = re.search(rf"^\.param\b.*\b{name}=(\S+)", deck.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise MeasureError(f"{deck.name} sets no {name}")
-    return model_bench.spice_number(match.group(1))
-
-
-def inline(lines):
-    out = []
-    for line in lines:
-        line = line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-        match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and match.group(1).startswith(str(ROOT)):
-            out.append(f"* {match.group(1)}")
-            out.extend(inline(Path(match.group(1)).read_text().splitlines()))
-        else:
-            out.append(line)
-    return out
+    return decks.deck_value(name, deck)
 
 
 def write_deck(folder, header, netlist, params, extra=(), deck=DECK):
-    lines = deck.read_text().splitlines()
-    body = inline(lines[1:])
-    tran = next(index for index, line in enumerate(body) if line.lower().startswith(".tran"))
-    body[tran:tran] = list(extra)
-    text = [lines[0], f".include {header}", f".include {netlist}"]
-    text += [".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items())]
-    text += body
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "run.sp").write_text("\n".join(text) + "\n")
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    decks.write_deck(folder, deck, header, netlist, params, extra, before=".tran")
 
 
 def run_ngspice(folder):
-    """ngspice on folder/run.sp; its log text, which must hold no error."""
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text(errors="replace")
-    if status != 0 or re.search(r"^(error|.*fatal)|timestep too small", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"ngspice failed in {folder}, see run.log")
-    return text
+    return decks.run_ngspice(folder)[0]
 
 
 def simulate(folder):
@@ -600,24 +558,9 @@ def forcing(points):
     return f"VFORCE force_source 0 pwl({pwl})"
 
 
-def mended(folder, write, run):
-    """write(extra) then run(); a run that stops on a time step too small is
-    written again at a relative tolerance of 1e-4 and run once more, which the
-    kit's MOS models need at some mismatch samples."""
-    write([])
-    try:
-        return run()
-    except MeasureError:
-        if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
-            raise
-    print(f"settle: {folder.name} stopped on a time step too small, run again with reltol=1e-4", file=sys.stderr)
-    write([".options reltol=1e-4"])
-    return run()
-
-
 def ramp_run(folder, header, netlist, points, stop):
     """One ramp of the trip bench."""
-    return mended(folder,
+    return decks.mended(folder,
                   lambda extra: write_deck(folder, header, netlist, {"tstop": stop, "cload": deck_value("cload")},
                                            [forcing(points), *extra], TRIP_DECK),
                   lambda: simulate(folder))
@@ -647,21 +590,19 @@ def loop_trips(work, header, netlist, params, trips, span=1e-3):
 def measure_code(work, header, netlist, code, centre, span=10e-3):
     folder = work / f"code{code}"
     params = {"code": code, "vlow": centre - span, "vhigh": centre + span, "cload": deck_value("cload")}
-    return code_line(mended(folder, lambda extra: write_deck(folder, header, netlist, params, extra, CODE_DECK),
+    return code_line(decks.mended(folder, lambda extra: write_deck(folder, header, netlist, params, extra, CODE_DECK),
                             lambda: run_ngspice(folder)))
 
 
 def find_array(work, header, netlist):
     """Each segment alone at VOUT 0.48 and 0.52 V (the model's array deck), and the unit capacitance."""
-    import model_bench
-
     folder = work / "array"
-    text, _ = mended(folder,
-                     lambda extra: model_bench.write_deck(
-                         folder, ARRAY_DECK, header, netlist,
-                         extra=[".meas tran bench_co param='0.25p * cap_carea / 1.5f'", *extra]),
-                     lambda: model_bench.simulate(folder))
-    segments, rest = model_bench.segment_lines(model_bench.read_windows(text))
+    text, _ = decks.mended(folder,
+                           lambda extra: decks.write_deck(
+                               folder, ARRAY_DECK, header, netlist,
+                               extra=[".meas tran bench_co param='0.25p * cap_carea / 1.5f'", *extra]),
+                           lambda: decks.run_ngspice(folder))
+    segments, rest = decks.segment_lines(decks.read_windows(text))
     unit_cap = loopmeas.setting(loopmeas.read_settings(folder / "run.log"), "co")
     return fit_values(ArrayFit(segments=segments, rest=rest, unit_cap=unit_cap))
 
@@ -799,7 +740,7 @@ def main():
 
     figures["restarts"] = restarts
     figures["runs"] = runs
-    figures["cpu_s"] = child_cpu()
+    figures["cpu_s"] = decks.child_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if not decision.reason.startswith("settled"):

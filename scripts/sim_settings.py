@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
+import decks  # noqa: E402
 import settle  # noqa: E402
 from loopmeas import MeasureError  # noqa: E402
 
@@ -128,7 +129,7 @@ def with_control(text, control):
 
 def loop_deck(deck, header, netlist, options):
     lines = without_settings((ROOT / "benches" / deck).read_text()).splitlines()
-    body = settle.inline(lines[1:])
+    body = decks.inline(lines[1:])
     tran = next(index for index, line in enumerate(body) if line.lower().startswith(".tran"))
     # the start-up and step decks record no supply current of their own
     body[tran:tran] = [".save i(vvin) i(vvdd)", *options]

@@ -578,30 +578,3 @@ def test_start_offset_is_the_first_cycles_against_the_given_start():
     assert settle.summarize(columns, settings, preset=12, fit=FIT).start_offset == pytest.approx(-0.3e-3, abs=1e-9)
     settings["vstart"] = 0.4996
     assert settle.summarize(columns, settings, preset=12, fit=FIT).start_offset == pytest.approx(0.4e-3, abs=1e-9)
-
-
-def test_mended_run_retries_a_time_step_too_small_once(tmp_path):
-    written = []
-
-    def write(extra):
-        written.append(list(extra))
-        (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\n" if len(written) == 1 else "ok\n")
-
-    def run():
-        if "too small" in (tmp_path / "run.log").read_text():
-            raise settle.MeasureError("ngspice failed")
-        return "figures"
-
-    assert settle.mended(tmp_path, write, run) == "figures"
-    assert written == [[], [".options reltol=1e-4"]]
-
-
-def test_mended_run_does_not_retry_another_failure(tmp_path):
-    def write(extra):
-        (tmp_path / "run.log").write_text("Error: unknown subckt\n")
-
-    def run():
-        raise settle.MeasureError("ngspice failed")
-
-    with pytest.raises(settle.MeasureError):
-        settle.mended(tmp_path, write, run)
