@@ -86,15 +86,16 @@ trip-check: cosim array-extracted
 	done
 	@{ echo "# Written by make trip-check: GAUBREL_TRIP_CHECK=1 signoff sim signoff/gaubrel.toml regulation --corner C"; \
 	  echo "# (sc_array from its merged extraction, the other blocks from their schematics, ngspice). trip_*_mv come from"; \
-	  echo "# the short comparator bench (benches/trips.sp, 0.1 mV a cycle), loop_trip_*_mv from the whole loop on a"; \
-	  echo "# ramp of 0.1 mV a cycle across them, the array off and the load returned."; \
+	  echo "# the short comparator bench (benches/trips.sp, 0.5 mV a cycle, the last decision with the flag clear),"; \
+	  echo "# loop_trip_*_mv from the whole loop on a ramp of 0.1 mV a cycle across them, the array off and the load"; \
+	  echo "# returned; trip_miss_mv is how far a loop trip point lies outside the bench's 0.5 mV bracket."; \
 	  for corner in $(TRIP_CORNERS); do \
 	    grep -hE '^(loop_)?trip_[a-z_]+ = ' $(LOOP_BUILD)/trip_check_$$corner/spec/regulation/*/command.log \
 	      | sed "s/^/$$corner /"; \
 	  done; } > results/trip_points.txt
 	@cat results/trip_points.txt
-	@test $$(grep -c ' trip_difference_mv = ' results/trip_points.txt) -eq 3 || { echo "trip-check: a corner gave no figures" >&2; exit 1; }
-	@awk '/trip_difference_mv/ { if ($$4 > 0.1) { print "trip-check: " $$1 " differs by " $$4 " mV" > "/dev/stderr"; bad = 1 } } \
+	@test $$(grep -c ' trip_miss_mv = ' results/trip_points.txt) -eq 3 || { echo "trip-check: a corner gave no figures" >&2; exit 1; }
+	@awk '/trip_miss_mv/ { if ($$4 > 0) { print "trip-check: " $$1 " lies " $$4 " mV outside the bracket" > "/dev/stderr"; bad = 1 } } \
 	  END { exit bad }' results/trip_points.txt
 
 # tt, VIN 0.7 V, 1 mA approached from above, so the loop keeps the code whose

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the whole-loop benches from their wrdata tables and bench_NAME log lines."""
+"""Whole-loop bench figures."""
 
-import math
 import os
 import re
 import sys

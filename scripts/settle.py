@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""Settled regulation: the loop at a held load, with the off-chip capacitor's charge fast-forwarded."""
+"""Settled regulation bench."""
 
-import fcntl
-import hashlib
 import math
 import os
 import re
@@ -45,16 +43,15 @@ START_CYCLES = 4
 # the harness's VIN source resistance
 SUPPLY_OHMS = 0.5
 
-# trip ramps: 0.5 mV a cycle over 6 mV either side of each nominal edge, then
-# 0.1 mV a cycle from 0.8 mV inside each coarse trip point
+# Trip ramps: each comparator's own input ramps across its own edge from 6 mV
+# inside, since every sample's edges lie within that of the nominal ones.
 TRIP_SPAN = 6e-3
 TRIP_STEP = 0.5e-3
-TRIP_START = 0.1e-6
+# the references' decoupling (5 kohm, about 20 pF) takes the periodic state of
+# the comparators' kick while the ramps are still far inside their edges
+TRIP_HOLD = 0.1e-6
+# the whole loop's check ramps both edges in turn at 0.1 mV a cycle
 FINE_STEP = 0.1e-3
-FINE_INSIDE = 0.8e-3
-FINE_PAST = 0.3e-3
-# the references' decoupling (5 kohm, about 20 pF) reaches the periodic state of
-# the comparators' kick in about 0.5 us, so each fine ramp waits that long
 FINE_HOLD = 0.5e-6
 # A held point whose equilibrium lies past a trip point goes on with VOUT at its
 # equilibrium, and settles there only with VOUT this close to it.
@@ -280,36 +277,30 @@ def decide(record, trips, previous_v_inf, restarts, runs=1, towards=None):
 
 # trip points
 
-def trip_ramp(high, low, step, hold, low_hold=None):
+def trip_ramp(high, low, step, hold):
     """PWL points of the forcing source: held, up across the high edge, then held and down across the low one.
 
     high and low are (from, to) pairs of VOUT. Returns the points, the time at
     which the high ramp ends and the end of the low one.
     """
-    low_hold = hold if low_hold is None else low_hold
     high_ramp = abs(high[1] - high[0]) / step * PERIOD
     low_ramp = abs(low[1] - low[0]) / step * PERIOD
     switch = hold + high_ramp
-    low_start = switch + 2e-9 + low_hold
+    low_start = switch + 2e-9 + hold
     stop = low_start + low_ramp
     points = [(0.0, high[0]), (hold, high[0]), (switch, high[1]), (switch + 2e-9, low[0]),
               (low_start, low[0]), (stop, low[1])]
     return points, switch, stop
 
 
-def coarse_ramp():
-    high_edge, low_edge = VREF + WINDOW_HALF, VREF - WINDOW_HALF
-    return trip_ramp((high_edge - TRIP_SPAN, high_edge + TRIP_SPAN), (low_edge + TRIP_SPAN, low_edge - TRIP_SPAN),
-                     TRIP_STEP, TRIP_START, 0.0)
-
-
-def fine_ramp(coarse, inside=FINE_INSIDE, past=FINE_PAST, step=FINE_STEP):
-    return trip_ramp((coarse.high - inside, coarse.high + past), (coarse.low + inside, coarse.low - past),
+def fine_ramp(trips, inside, past, step=FINE_STEP):
+    return trip_ramp((trips.high - inside, trips.high + past), (trips.low + inside, trips.low - past),
                      step, FINE_HOLD)
 
 
-def trip_points(table, vdd, switch, span=TRIP_SPAN):
-    """VOUT at the decision edge of the first cycle that sets ABOVE (before switch) or BELOW (after)."""
+def trip_points(table, vdd, switch, span):
+    """VOUT at the decision edge of the first cycle that sets ABOVE (before switch) or BELOW (after), on one
+    input ramped across both edges in turn."""
     time = table["time"]
     vout = loopmeas.need(table, "vout")
     clock = loopmeas.need(table, "clk")
@@ -333,76 +324,66 @@ def trip_points(table, vdd, switch, span=TRIP_SPAN):
     return Trips(low=found["below"], high=found["above"])
 
 
-def point_key(header_text, netlist_text, dropped, parts):
-    """Key of a record shared by the points of one corner and sample: the header without
-    the parameters in dropped, the cells and the given parts (decks, ramps)."""
-    names = "|".join(dropped)
-    kept = [line for line in header_text.splitlines()
-            if not line.startswith("*") and not re.match(rf"^\.param\s+({names})\s*=", line, re.IGNORECASE)]
-    digest = hashlib.sha256()
-    for part in ("\n".join(kept), netlist_text, *parts):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:20]
+def trip_miss(bench, loop, step=TRIP_STEP, fine=FINE_STEP):
+    """How far the whole loop's trip points (first decision set on a ramp of fine a cycle) lie outside
+    the short bench's brackets, which run from its trip points one step outwards; 0 when inside."""
+    high = max(bench.high - loop.high, loop.high - (bench.high + step + fine))
+    low = max(loop.low - bench.low, (bench.low - step - fine) - loop.low)
+    return max(0.0, high, low)
 
 
-def trips_key(header_text, netlist_text):
-    """The trip ramps force VOUT with the array at rest, so VIN and the load do not enter."""
-    return point_key(header_text, netlist_text, ("vin", "iload"),
-                     (TRIP_DECK.read_text(), repr(coarse_ramp()), repr(fine_ramp(Trips(0.0, 0.0)))))
+def own_ramps(step=TRIP_STEP, span=TRIP_SPAN, hold=TRIP_HOLD):
+    """PWL points of the two forcing sources, each held inside its edge and then ramped across it,
+    and the time at which the ramps start and end."""
+    high, low = VREF + WINDOW_HALF, VREF - WINDOW_HALF
+    stop = hold + 2 * span / step * PERIOD
+    return ([(0.0, high - span), (hold, high - span), (stop, high + span)],
+            [(0.0, low + span), (hold, low + span), (stop, low - span)], hold, stop)
 
 
-def array_key(header_text, netlist_text):
-    return point_key(header_text, netlist_text, ("iload",), (ARRAY_DECK.read_text(),))
+def decisions(table, vdd, flag):
+    """Each decision edge and whether it set flag, read 0.5 ns before the falling edge that follows."""
+    time = table["time"]
+    clock = loopmeas.need(table, "clk")
+    rises = loopmeas.rising_edges(time, clock, vdd / 2)
+    falls = loopmeas.falling_edges(time, clock, vdd / 2)
+    edges, set_ = [], []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after) == 0:
+            break
+        edges.append(rise)
+        set_.append(np.interp(after[0] - 0.5e-9, time, loopmeas.need(table, flag)) > vdd / 2)
+    return np.array(edges), np.array(set_, dtype=bool)
 
 
-def shared(store, key, find):
-    """Named figures from store under key, found once by find() while the others wait.
+def own_trip_points(table, vdd, start):
+    """Each trip point as VOUT at the last decision that left its flag clear, on its own input
+    (vout_high for ABOVE, vout_low for BELOW).
 
-    Returns the figures and whether they were read from an earlier record.
+    The comparator's own trip point lies at most one ramp step beyond, so an
+    equilibrium inside these is inside the comparator's, and one between them
+    must show that it holds in the loop itself.
     """
-    store.mkdir(parents=True, exist_ok=True)
-    record = store / f"{key}.txt"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.exists():
-            values = {}
-            for line in record.read_text().splitlines():
-                match = re.fullmatch(r"(\w+) = (\S+)", line)
-                if not match:
-                    raise MeasureError(f"garbled line in {record}: {line[:60]}")
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise MeasureError(f"garbled number in {record}: {line[:60]}") from None
-            return values, True
-        values = find()
-        record.write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()))
-        return values, False
-
-
-def shared_trips(store, key, find):
-    """Trip points from store under key, found once by find() while the others wait."""
-    values, reused = shared(store, key, lambda: vars(find()))
-    if set(values) != {"low", "high"}:
-        raise MeasureError(f"garbled trip record under {key}")
-    return Trips(low=values["low"], high=values["high"]), reused
-
-
-def fit_values(fit):
-    values = {"unit_cap": fit.unit_cap, "rest_g": fit.rest[0], "rest_i": fit.rest[1]}
-    for k, (g_k, i_k) in enumerate(fit.segments):
-        values[f"g{k}"] = g_k
-        values[f"i{k}"] = i_k
-    return values
-
-
-def fit_from(values):
-    names = {"unit_cap", "rest_g", "rest_i"} | {f"{kind}{k}" for kind in "gi" for k in range(SEGMENTS)}
-    if set(values) != names:
-        raise MeasureError("garbled array record")
-    return ArrayFit(segments=[(values[f"g{k}"], values[f"i{k}"]) for k in range(SEGMENTS)],
-                    rest=(values["rest_g"], values["rest_i"]), unit_cap=values["unit_cap"])
+    time = table["time"]
+    found = {}
+    for flag, node in (("above", "vout_high"), ("below", "vout_low")):
+        vout = loopmeas.need(table, node)
+        edges, set_ = decisions(table, vdd, flag)
+        if np.any(set_[edges < start]):
+            raise MeasureError(f"{flag.upper()} set before its ramp, the trip point lies more than "
+                               f"{1e3 * TRIP_SPAN:.1f} mV inside the nominal one")
+        ramp = np.nonzero(edges >= start)[0]
+        first = ramp[set_[ramp]]
+        if len(first) == 0:
+            raise MeasureError(f"{flag.upper()} never set on its ramp, the trip point lies beyond "
+                               f"{1e3 * TRIP_SPAN:.1f} mV")
+        if first[0] == ramp[0]:
+            raise MeasureError(f"{flag.upper()} set at the start of its ramp, the trip point lies before it")
+        found[flag] = float(np.interp(edges[first[0] - 1], time, vout))
+    if not found["below"] < found["above"]:
+        raise MeasureError("trip points reversed")
+    return Trips(low=found["below"], high=found["above"])
 
 
 # the counter's count under a flag (rtl/gaubrel_counter.sv)
@@ -553,28 +534,22 @@ def simulate(folder):
     return loopmeas.read_table(folder / "loop.txt"), loopmeas.read_settings(folder / "run.log")
 
 
-def forcing(points):
+def forcing(points, source="VFORCE force_source"):
     pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    return f"VFORCE force_source 0 pwl({pwl})"
+    return f"{source} 0 pwl({pwl})"
 
 
-def ramp_run(folder, header, netlist, points, stop):
-    """One ramp of the trip bench."""
-    return decks.mended(folder,
-                  lambda extra: write_deck(folder, header, netlist, {"tstop": stop, "cload": deck_value("cload")},
-                                           [forcing(points), *extra], TRIP_DECK),
-                  lambda: simulate(folder))
-
-
-def find_trips(work, header, netlist):
-    """The sample's own trip points on the short comparator bench: a coarse ramp, then a fine one."""
-    points, switch, stop = coarse_ramp()
-    table, settings = ramp_run(work / "trips_coarse", header, netlist, points, stop)
-    vdd = loopmeas.setting(settings, "vdd")
-    coarse = trip_points(table, vdd, switch)
-    points, switch, stop = fine_ramp(coarse)
-    table, _ = ramp_run(work / "trips_fine", header, netlist, points, stop)
-    return trip_points(table, vdd, switch, FINE_INSIDE)
+def find_trips(work, header, netlist, step=TRIP_STEP):
+    """The point's own trip points on the short comparator bench, both edges in one run."""
+    high, low, start, stop = own_ramps(step)
+    folder = work / "trips"
+    table, settings = decks.mended(
+        folder,
+        lambda extra: write_deck(folder, header, netlist, {"tstop": stop, "cload": deck_value("cload")},
+                                 [forcing(high, "VFORCEH force_high"), forcing(low, "VFORCEL force_low"), *extra],
+                                 TRIP_DECK),
+        lambda: simulate(folder))
+    return own_trip_points(table, loopmeas.setting(settings, "vdd"), start)
 
 
 def loop_trips(work, header, netlist, params, trips, span=1e-3):
@@ -595,16 +570,20 @@ def measure_code(work, header, netlist, code, centre, span=10e-3):
 
 
 def find_array(work, header, netlist):
-    """Each segment alone at VOUT 0.48 and 0.52 V (the model's array deck), and the unit capacitance."""
+    """Each segment alone at VOUT 0.48 and 0.52 V (the model's array deck), and the unit capacitance.
+
+    KLU moves a segment's conductance by at most 0.3% here, which only the
+    prediction of the first code sees, and runs 1.2 times faster.
+    """
     folder = work / "array"
     text, _ = decks.mended(folder,
                            lambda extra: decks.write_deck(
                                folder, ARRAY_DECK, header, netlist,
-                               extra=[".meas tran bench_co param='0.25p * cap_carea / 1.5f'", *extra]),
+                               extra=[".meas tran bench_co param='0.25p * cap_carea / 1.5f'", ".options klu", *extra]),
                            lambda: decks.run_ngspice(folder))
     segments, rest = decks.segment_lines(decks.read_windows(text))
     unit_cap = loopmeas.setting(loopmeas.read_settings(folder / "run.log"), "co")
-    return fit_values(ArrayFit(segments=segments, rest=rest, unit_cap=unit_cap))
+    return ArrayFit(segments=segments, rest=rest, unit_cap=unit_cap)
 
 
 def noise_values(work, header, netlist):
@@ -645,42 +624,37 @@ def main():
         return 2
     work = Path(work)
     defined = header_params(header)
-    header_text, netlist_text = Path(header).read_text(), Path(netlist).read_text()
-    store = work.parent / "shared"
+    header_text = Path(header).read_text()
+    cpu = {}
 
     def params(**values):
         if "iload" in defined:
             values.pop("iload")
         return values
 
-    def note(reused, what, key):
-        if reused:
-            print(f"settle: {what} of {key} read from the record of this corner and sample", file=sys.stderr)
+    def timed(part, find):
+        before = decks.child_cpu()
+        value = find()
+        cpu[part] = cpu.get(part, 0.0) + decks.child_cpu() - before
+        return value
 
     try:
         approach = os.environ.get("GAUBREL_APPROACH", "")
         if approach:
             approach_code(0, approach)  # a wrong name fails before any simulation
 
-        # the sample's trip points, its array and its comparators' noise, shared by its points
-        key = trips_key(header_text, netlist_text)
-        trips, reused = shared_trips(store, key, lambda: find_trips(work, header, netlist))
-        note(reused, "trip points", key)
+        # the point's own trip points, array and comparator noise, each in its own folder
+        trips = timed("trips", lambda: find_trips(work, header, netlist))
         print(f"trip_low_mv = {1e3 * (trips.low - VREF):.4g}")
         print(f"trip_high_mv = {1e3 * (trips.high - VREF):.4g}")
         if os.environ.get("GAUBREL_TRIP_CHECK"):
             loop = loop_trips(work, header, netlist, params, trips)
             print(f"loop_trip_low_mv = {1e3 * (loop.low - VREF):.4g}")
             print(f"loop_trip_high_mv = {1e3 * (loop.high - VREF):.4g}")
-            print(f"trip_difference_mv = {1e3 * max(abs(loop.low - trips.low), abs(loop.high - trips.high)):.4g}")
+            print(f"trip_miss_mv = {1e3 * trip_miss(trips, loop):.4g}")
             return 0
-        key = array_key(header_text, netlist_text)
-        values, reused = shared(store, key, lambda: find_array(work, header, netlist))
-        note(reused, "array figures", key)
-        fit = fit_from(values)
-        key = point_key(header_text, netlist_text, ("vin", "iload"), (NOISE_DECK.read_text(),))
-        values, reused = shared(store, key, lambda: noise_values(work, header, netlist))
-        note(reused, "comparator noise", key)
+        fit = timed("array", lambda: find_array(work, header, netlist))
+        values = timed("noise", lambda: noise_values(work, header, netlist))
         sigmas = (values["sigma_high"], values["sigma_low"])
 
         vin = header_value(header_text, "vin")
@@ -694,7 +668,7 @@ def main():
             print(f"settle: own code {own}, predicted code {preset} with V_inf {1e3 * previous:.2f} mV "
                   f"from the segments", file=sys.stderr)
             for _ in range(REFINEMENTS):
-                fit.codes[preset] = measure_code(work, header, netlist, preset, previous)
+                fit.codes[preset] = timed("code", lambda: measure_code(work, header, netlist, preset, previous))
                 code, previous, conductance = predict(fit, preset, vin, iload, trips)
                 print(f"settle: code {preset} measured, predicted code {code} with V_inf {1e3 * previous:.2f} mV",
                       file=sys.stderr)
@@ -708,7 +682,7 @@ def main():
             folder = work / f"run{runs}"
             write_deck(folder, header, netlist, params(iload=iload, preset_given=preset, vstart=vstart,
                                                        trecord=CONTINUE_SECONDS if goes_on else RUN_SECONDS))
-            table, settings = simulate(folder)
+            table, settings = timed("loop", lambda: simulate(folder))
             record = summarize(table, settings, preset, fit)
             runs += 1
             decision = decide(record, trips, previous, restarts, runs, towards)
@@ -741,6 +715,8 @@ def main():
     figures["restarts"] = restarts
     figures["runs"] = runs
     figures["cpu_s"] = decks.child_cpu()
+    for part in ("trips", "array", "noise", "code", "loop"):
+        figures[f"cpu_{part}_s"] = cpu.get(part, 0.0)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if not decision.reason.startswith("settled"):

@@ -112,14 +112,6 @@ def test_prediction_without_a_code_inside_returns_the_last_tried():
     assert v_inf <= trips.low or v_inf >= trips.high
 
 
-def test_array_record_round_trip_and_garbled(tmp_path):
-    values = settle.fit_values(FIT)
-    assert settle.fit_from(values) == FIT
-    del values["g3"]
-    with pytest.raises(settle.MeasureError):
-        settle.fit_from(values)
-
-
 def test_header_value_missing_or_garbled():
     assert settle.header_value(".param vin=0.8\n", "vin") == 0.8
     with pytest.raises(settle.MeasureError):
@@ -215,8 +207,9 @@ def test_gives_up_after_last_restart():
 
 # trip points
 
-def trip_table(low_trip, high_trip, ramp=None):
-    points, switch, stop = ramp or settle.coarse_ramp()
+def trip_table(low_trip, high_trip, ramp):
+    """One input ramped across both edges in turn, as in the whole loop's check."""
+    points, switch, stop = ramp
     time = np.arange(0, stop, 0.1e-9)
     vout = np.interp(time, [p[0] for p in points], [p[1] for p in points])
     phase = np.mod(time - 10e-9, PERIOD)
@@ -235,26 +228,69 @@ def trip_table(low_trip, high_trip, ramp=None):
             "v(below)": below}, switch
 
 
-@pytest.mark.parametrize("low,high", [(0.4772, 0.5231), (0.4831, 0.5162)])
-def test_trip_points_found_within_a_step(low, high):
-    table, switch = trip_table(low, high)
-    trips = settle.trip_points(table, VDD, switch)
-    assert trips.high == pytest.approx(high, abs=settle.TRIP_STEP * 1.01)
-    assert trips.low == pytest.approx(low, abs=settle.TRIP_STEP * 1.01)
-    assert trips.high >= high and trips.low <= low
+def own_table(low_trip, high_trip, step=settle.TRIP_STEP):
+    """Each comparator on its own input, both ramped at once, as in the trip bench."""
+    high, low, start, stop = settle.own_ramps(step)
+    time = np.arange(0, stop + 10e-9, 0.1e-9)
+    inputs = {name: np.interp(time, [p[0] for p in points], [p[1] for p in points])
+              for name, points in (("vout_high", high), ("vout_low", low))}
+    clock = np.where(np.mod(time - 10e-9, PERIOD) < PERIOD / 2, VDD, 0.0)
+    above = np.zeros_like(time)
+    below = np.zeros_like(time)
+    for rise in np.arange(10e-9, stop, PERIOD):
+        latch = (time >= rise) & (time < rise + PERIOD)
+        if np.interp(rise, time, inputs["vout_high"]) > high_trip:
+            above[latch] = VDD
+        if np.interp(rise, time, inputs["vout_low"]) < low_trip:
+            below[latch] = VDD
+    table = {"time": time, "v(clk)": clock, "v(above)": above, "v(below)": below}
+    table.update({f"v({name})": value for name, value in inputs.items()})
+    return table, start
 
 
-def test_trip_beyond_ramp_fails():
-    table, switch = trip_table(0.4700, 0.5400)
+def test_own_ramps_cross_each_edge_at_the_step():
+    high, low, start, stop = settle.own_ramps()
+    assert high[1] == (start, pytest.approx(0.52 - settle.TRIP_SPAN))
+    assert high[2] == (stop, pytest.approx(0.52 + settle.TRIP_SPAN))
+    assert low[1] == (start, pytest.approx(0.48 + settle.TRIP_SPAN))
+    assert low[2] == (stop, pytest.approx(0.48 - settle.TRIP_SPAN))
+    slope = (high[2][1] - high[1][1]) / (stop - start)
+    assert slope * PERIOD == pytest.approx(settle.TRIP_STEP)
+
+
+@pytest.mark.parametrize("low,high", [(0.4772, 0.5231), (0.4831, 0.5162), (0.47943, 0.52017)])
+def test_own_trip_points_within_a_step_inside(low, high):
+    table, start = own_table(low, high)
+    trips = settle.own_trip_points(table, VDD, start)
+    assert high - settle.TRIP_STEP <= trips.high <= high
+    assert low <= trips.low <= low + settle.TRIP_STEP
+
+
+def test_own_trip_points_keep_each_flag_on_its_own_input():
+    # the high edge 3 mV inside and the low one 2 mV outside: a swap of the inputs gives other figures
+    table, start = own_table(0.478, 0.517)
+    trips = settle.own_trip_points(table, VDD, start)
+    assert 0.517 - settle.TRIP_STEP <= trips.high <= 0.517
+    assert 0.478 <= trips.low <= 0.478 + settle.TRIP_STEP
+
+
+def test_own_trip_point_before_the_ramp_fails():
+    table, start = own_table(0.48, 0.513)
+    with pytest.raises(loopmeas.MeasureError, match="ABOVE set before its ramp"):
+        settle.own_trip_points(table, VDD, start)
+
+
+def test_own_trip_point_beyond_the_ramp_fails():
+    table, start = own_table(0.4730, 0.52)
+    with pytest.raises(loopmeas.MeasureError, match="BELOW never set"):
+        settle.own_trip_points(table, VDD, start)
+
+
+def test_own_trip_record_missing_input_fails():
+    table, start = own_table(0.48, 0.52)
+    del table["v(vout_low)"]
     with pytest.raises(loopmeas.MeasureError):
-        settle.trip_points(table, VDD, switch)
-
-
-def test_trip_record_missing_flag_fails():
-    table, switch = trip_table(0.48, 0.52)
-    del table["v(below)"]
-    with pytest.raises(loopmeas.MeasureError):
-        settle.trip_points(table, VDD, switch)
+        settle.own_trip_points(table, VDD, start)
 
 
 # run records
@@ -376,57 +412,6 @@ def test_code_moved_on_the_path_to_a_trip_is_not_settled():
     assert not decision.done
 
 
-# trip points shared by the points of one corner and sample
-
-HEADER = """* tt iload=0.001 vin=0.7 sample 1
-.lib models.lib mos_tt_mismatch
-.option seed=1 method=gear
-.temp 27
-.param vdd=1.2
-.param vin=0.7
-.param iload=0.001
-"""
-
-
-def test_trips_key_ignores_vin_and_load_alone():
-    key = settle.trips_key(HEADER, "cells")
-    other_point = HEADER.replace("vin=0.7", "vin=0.8").replace("iload=0.001", "iload=0.0002")
-    assert settle.trips_key(other_point, "cells") == key
-    assert settle.trips_key(HEADER.replace("seed=1", "seed=2"), "cells") != key
-    assert settle.trips_key(HEADER.replace("vdd=1.2", "vdd=1.08"), "cells") != key
-    assert settle.trips_key(HEADER.replace(".temp 27", ".temp 70"), "cells") != key
-    assert settle.trips_key(HEADER, "cells changed") != key
-
-
-def test_shared_trips_found_once(tmp_path):
-    calls = []
-
-    def find():
-        calls.append(1)
-        return settle.Trips(low=0.4794, high=0.5191)
-
-    first, shared_first = settle.shared_trips(tmp_path, "k", find)
-    second, shared_second = settle.shared_trips(tmp_path, "k", find)
-    assert len(calls) == 1
-    assert (shared_first, shared_second) == (False, True)
-    assert (second.low, second.high) == (0.4794, 0.5191)
-
-
-def test_shared_trips_garbled_record_fails(tmp_path):
-    (tmp_path / "k.txt").write_text("low = 0.48\n")
-    with pytest.raises(settle.MeasureError):
-        settle.shared_trips(tmp_path, "k", lambda: settle.Trips(low=0.48, high=0.52))
-
-
-def test_shared_trips_failure_leaves_no_record(tmp_path):
-    def find():
-        raise settle.MeasureError("BELOW never set")
-
-    with pytest.raises(settle.MeasureError):
-        settle.shared_trips(tmp_path, "k", find)
-    assert not (tmp_path / "k.txt").exists()
-
-
 def test_counting_run_goes_on_in_a_shorter_run():
     moving = record(None, code=16, count=11, held=2, through=False, vout_end=0.478)
     assert settle.decide(moving, TRIPS, 0.5, restarts=0, runs=1).goes_on
@@ -541,14 +526,26 @@ def test_the_same_run_at_its_equilibrium_settles():
     assert decision.done and "0.86 mV past" in decision.reason
 
 
-# the fine trip ramp
+# the whole loop's trip check
 
-def test_fine_ramp_brackets_the_coarse_trip_points():
-    coarse = settle.Trips(low=0.4794, high=0.5201)
-    points, switch, stop = settle.fine_ramp(coarse)
-    assert points[1] == (settle.FINE_HOLD, pytest.approx(coarse.high - settle.FINE_INSIDE))
-    assert points[2][1] == pytest.approx(coarse.high + settle.FINE_PAST)
-    assert points[-1][1] == pytest.approx(coarse.low - settle.FINE_PAST)
+def test_trip_miss_is_zero_inside_the_brackets():
+    bench = settle.Trips(low=0.4797, high=0.5195)
+    assert settle.trip_miss(bench, settle.Trips(low=0.4794, high=0.5199)) == 0.0
+
+
+@pytest.mark.parametrize("loop,miss", [((0.4797, 0.5192), 0.3e-3), ((0.4799, 0.5195), 0.2e-3),
+                                       ((0.4797, 0.5204), 0.3e-3), ((0.4787, 0.5195), 0.4e-3)])
+def test_trip_miss_on_either_side_of_either_bracket(loop, miss):
+    bench = settle.Trips(low=0.4797, high=0.5195)
+    assert settle.trip_miss(bench, settle.Trips(*loop)) == pytest.approx(miss, abs=1e-9)
+
+
+def test_fine_ramp_brackets_the_given_trip_points():
+    given = settle.Trips(low=0.4794, high=0.5201)
+    points, switch, stop = settle.fine_ramp(given, 1e-3, 0.5e-3)
+    assert points[1] == (settle.FINE_HOLD, pytest.approx(given.high - 1e-3))
+    assert points[2][1] == pytest.approx(given.high + 0.5e-3)
+    assert points[-1][1] == pytest.approx(given.low - 0.5e-3)
     # 0.1 mV a cycle
     slope = (points[2][1] - points[1][1]) / (points[2][0] - points[1][0])
     assert slope * PERIOD == pytest.approx(settle.FINE_STEP)
@@ -556,19 +553,26 @@ def test_fine_ramp_brackets_the_coarse_trip_points():
 
 @pytest.mark.parametrize("low,high", [(0.47943, 0.52017), (0.47961, 0.51988)])
 def test_fine_trip_points_within_a_tenth_of_a_millivolt(low, high):
-    coarse = settle.Trips(low=low - 0.3e-3, high=high + 0.4e-3)
-    table, switch = trip_table(low, high, settle.fine_ramp(coarse))
-    trips = settle.trip_points(table, VDD, switch, settle.FINE_INSIDE)
+    given = settle.Trips(low=low - 0.3e-3, high=high + 0.4e-3)
+    table, switch = trip_table(low, high, settle.fine_ramp(given, 1e-3, 1e-3))
+    trips = settle.trip_points(table, VDD, switch, 1e-3)
     assert high <= trips.high < high + 0.101e-3
     assert low - 0.101e-3 < trips.low <= low
 
 
 def test_fine_trip_before_its_ramp_fails():
-    # the coarse trip point lies 1 mV from the true one: the flag is set from the start
-    coarse = settle.Trips(low=0.4805, high=0.5190)
-    table, switch = trip_table(0.4795, 0.5180, settle.fine_ramp(coarse))
+    # the given trip point lies 1.2 mV from the true one: the flag is set from the start
+    given = settle.Trips(low=0.4807, high=0.5192)
+    table, switch = trip_table(0.4795, 0.5180, settle.fine_ramp(given, 1e-3, 1e-3))
     with pytest.raises(loopmeas.MeasureError, match="before it"):
-        settle.trip_points(table, VDD, switch, settle.FINE_INSIDE)
+        settle.trip_points(table, VDD, switch, 1e-3)
+
+
+def test_fine_trip_record_missing_flag_fails():
+    table, switch = trip_table(0.48, 0.52, settle.fine_ramp(settle.Trips(0.48, 0.52), 1e-3, 1e-3))
+    del table["v(below)"]
+    with pytest.raises(loopmeas.MeasureError):
+        settle.trip_points(table, VDD, switch, 1e-3)
 
 
 def test_start_offset_is_the_first_cycles_against_the_given_start():
