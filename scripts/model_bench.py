@@ -49,7 +49,6 @@ DELAY_CYCLES = 12
 # A settling run ends once the code has held for 3000 cycles, 60 us or seven
 # output time constants at 0.2 mA, so VOUT is then within 0.1% of the
 # distance to its equilibrium. A run that reaches 20000 cycles has not settled.
-STEP_AFTER = 2e-6
 SETTLE_LIMIT = 20000
 SETTLE_HOLD = 3000
 JUDGED = loopmeas.HOLD_CYCLES
@@ -399,6 +398,19 @@ def undershoot(time, lowest, vref, tstep):
     return vref - float(np.min(lowest[after]))
 
 
+def past_undershoot(time, vout, tstep, tlast, hold):
+    """A record cut short must end at least hold after VOUT's lowest point since the step."""
+    if time[-1] >= tlast - 1e-9:
+        return
+    after = np.nonzero(time >= tstep)[0]
+    if len(after) < 2:
+        raise MeasureError("record ends before the step")
+    lowest = time[after[int(np.argmin(vout[after]))]]
+    if time[-1] - lowest < hold:
+        raise MeasureError(f"record stops {1e9 * (time[-1] - lowest):.0f} ns after VOUT's lowest point, "
+                           f"before the undershoot is past")
+
+
 def recovery(time, vout, vref, tstep, dip):
     """From the step until VOUT is back at the window's lower edge after its lowest point."""
     if dip <= WINDOW_HALF:
@@ -528,6 +540,7 @@ def mode_model(work, header, netlist, figures):
     vref = loopmeas.setting(settings, "vref")
     tstep = loopmeas.setting(settings, "tstep")
     time, vout = table["time"], loopmeas.need(table, "vout")
+    past_undershoot(time, vout, tstep, loopmeas.setting(settings, "tlast"), loopmeas.setting(settings, "rise_hold"))
     transistor = undershoot(time, vout, vref, tstep)
     vdd = loopmeas.setting(settings, "vdd")
 
@@ -535,7 +548,7 @@ def mode_model(work, header, netlist, figures):
                         load=loopmeas.setting(settings, "ilight"), load_to=loopmeas.setting(settings, "iheavy"),
                         load_at=tstep, load_edge=loopmeas.setting(settings, "tedge"), vref=vref,
                         reset_at=loopmeas.setting(settings, "treset"),
-                        cycles=int(round((tstep + STEP_AFTER) / PERIOD)), hold=0)
+                        cycles=int(round(loopmeas.setting(settings, "tlast") / PERIOD)), hold=0)
     vvp = compile_model(work / "model")
     plusargs = model_plusargs(figures, loopmeas.setting(settings, "cload"), harness_esr(HARNESS.read_text()), vref)
     rows = run_model(vvp, work / "model", "step", plusargs, schedule)
@@ -553,7 +566,7 @@ def mode_model(work, header, netlist, figures):
 
     out = {"undershoot_transistor_mv": 1e3 * transistor, "undershoot_model_mv": 1e3 * model,
            "undershoot_delta_mv": 1e3 * abs(model - transistor), "recovery_us": 1e6 * model_recovery,
-           "preset": schedule.preset, "step_cpu_s": step_cpu}
+           "preset": schedule.preset, "step_cpu_s": step_cpu, "step_end_us": 1e6 * float(time[-1])}
     return out
 
 

@@ -248,6 +248,33 @@ def test_undershoot_ignores_the_time_before_the_step():
     assert mb.undershoot(time, vout, 0.5, 0.5e-6) == pytest.approx(0.040, abs=1e-6)
 
 
+@pytest.mark.parametrize("end, past", [(1.25e-6, True), (1.15e-6, False), (0.9e-6, False)])
+def test_record_cut_short_must_be_past_the_lowest_point(end, past):
+    # lowest at 1.0 us, so a cut needs 0.2 us more; 0.9 us is still on the way down
+    time, vout = dip()
+    keep = time <= end
+    if past:
+        mb.past_undershoot(time[keep], vout[keep], 0.5e-6, 2.5e-6, 0.2e-6)
+    else:
+        with pytest.raises(MeasureError, match="before the undershoot is past"):
+            mb.past_undershoot(time[keep], vout[keep], 0.5e-6, 2.5e-6, 0.2e-6)
+
+
+def test_full_record_needs_no_rise():
+    time = np.arange(0, 2.5e-6 + 0.5e-9, 1e-9)
+    vout = np.interp(time, [0, 0.5e-6, 2.5e-6], [0.5, 0.5, 0.45])
+    mb.past_undershoot(time, vout, 0.5e-6, 2.5e-6, 0.2e-6)
+    with pytest.raises(MeasureError, match="before the undershoot"):
+        mb.past_undershoot(time[:-10], vout[:-10], 0.5e-6, 2.5e-6, 0.2e-6)
+
+
+def test_record_cut_before_the_step_fails():
+    time, vout = dip()
+    keep = time < 0.4e-6
+    with pytest.raises(MeasureError, match="before the step"):
+        mb.past_undershoot(time[keep], vout[keep], 0.5e-6, 2.5e-6, 0.2e-6)
+
+
 def test_settled_known_answer():
     count = 4000
     time_ns = 10 + 20 * np.arange(count)
