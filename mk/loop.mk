@@ -95,7 +95,7 @@ trip-check: cosim array-extracted
 	  done; } > results/trip_points.txt
 	@cat results/trip_points.txt
 	@test $$(grep -c ' trip_miss_mv = ' results/trip_points.txt) -eq 3 || { echo "trip-check: a corner gave no figures" >&2; exit 1; }
-	@awk '/trip_miss_mv/ { if ($$4 > 0) { print "trip-check: " $$1 " lies " $$4 " mV outside the bracket" > "/dev/stderr"; bad = 1 } } \
+	@awk '/ trip_miss_mv = / { if ($$4 > 0) { print "trip-check: " $$1 " lies " $$4 " mV outside the bracket" > "/dev/stderr"; bad = 1 } } \
 	  END { exit bad }' results/trip_points.txt
 
 # tt, VIN 0.7 V, 1 mA approached from above, so the loop keeps the code whose
