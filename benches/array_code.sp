@@ -1,10 +1,9 @@
 Gaubrel array at one code: the current into VOUT at two VOUT levels
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* scripts/settle.py includes the cells and sets code, vlow, vhigh and cload. VOUT
-* sits on the load capacitor with its ESR and is held at each level through
-* 0.5 ohm, so the flips see the output impedance that they see in the loop
-* while every enabled segment switches at once from VIN through its 0.5 ohm.
+* scripts/settle.py includes the cells and sets code, vlow, vhigh and cload,
+* and the header sets iload. Every enabled segment switches at once from VIN
+* through its 0.5 ohm onto the load capacitor.
 .param first=30n cycles=3 window=20n
 .param step_at={first + cycles*window + 6n}
 .param second={first + (cycles + 2)*window}
@@ -15,11 +14,22 @@ RVIN vin_source vin 0.5
 VVDD vdd_source 0 {vdd}
 RVDD vdd_source vdd 0.5
 
-* VOUT on the off-chip capacitor, its level from 0.5 ohm
-VOUT vout_source 0 pwl(0 {vlow} {step_at} {vlow} {step_at + 1n} {vhigh})
-ROUT vout_source vout 0.5
+* VOUT on the off-chip capacitor with the load sink
 CLOAD vout esr {cload}
 RESR esr 0 10m
+VSINK vout sink 0
+ISINK sink 0 {iload}
+
+* The level source holds VOUT only between the windows and lets go 1 ns before
+* each, so the array sees the loop's sawtooth and its switches open at the
+* bottom of the ripple. With VOUT held through 0.5 ohm in the windows the bench
+* read less current than the loop delivers.
+VOUT vout_source 0 pwl(0 {vlow} {step_at} {vlow} {step_at + 1n} {vhigh})
+ROUT vout_source vout_held 0.5
+SOUT vout_held vout hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
+VHOLD hold 0 pwl(0 1 {first + 4n} 1 {first + 4.2n} 0 {step_at} 0 {step_at + 0.2n} 1
++ {second + 4n} 1 {second + 4.2n} 0)
 
 * clock network of the top level, clock from 50 ohm with 200 ps edges
 VCLK clk_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
@@ -65,21 +75,24 @@ XARR vin vout vdd 0
 + pa0 pb0 na0 nb0 pa1 pb1 na1 nb1 pa2 pb2 na2 nb2 pa3 pb3 na3 nb3
 + pa4 pb4 na4 nb4 pa5 pb5 na5 nb5 pa6 pb6 na6 nb6 sc_array
 
-* whole cycles from mid phase A, after the flip, with the capacitor's charge change taken out
-.meas tran low_source avg i(vout) from={first + 5n} to={first + cycles*window + 5n}
+* whole cycles from mid phase A with VOUT free, the sink plus the capacitor's charge change
+.meas tran low_source avg i(vsink) from={first + 5n} to={first + cycles*window + 5n}
 .meas tran low_vout_start find v(vout) at={first + 5n}
 .meas tran low_vout_end find v(vout) at={first + cycles*window + 5n}
 .meas tran low_vin avg v(vin) from={first + 5n} to={first + cycles*window + 5n}
 .meas tran low_vout avg v(vout) from={first + 5n} to={first + cycles*window + 5n}
-.meas tran high_source avg i(vout) from={second + 5n} to={second + cycles*window + 5n}
+.meas tran high_source avg i(vsink) from={second + 5n} to={second + cycles*window + 5n}
 .meas tran high_vout_start find v(vout) at={second + 5n}
 .meas tran high_vout_end find v(vout) at={second + cycles*window + 5n}
 .meas tran high_vin avg v(vin) from={second + 5n} to={second + cycles*window + 5n}
 .meas tran high_vout avg v(vout) from={second + 5n} to={second + cycles*window + 5n}
-.save i(vout) v(vout) v(vin)
+.save i(vsink) v(vout) v(vin)
+
+* The loop decks hold XSPICE devices, so ngspice runs them at trtol=1. This
+* deck has none and takes the same setting, because the default of 7 reads the
+* current low at 0.2 mA.
+.options trtol=1
+* No control block: ngspice in batch mode runs the .tran for the .meas lines,
+* and a run command there would simulate it a second time.
 .tran 0.5n {second + cycles*window + 6n}
-.control
-run
-rusage time
-.endc
 .end

@@ -295,14 +295,17 @@ circuits. AR marks a row found in the plan of a later stage.
        reported settled, as were 3 of 20 mismatch samples.
      - high
      - Trip points now come from a short bench of both comparators with the
-       top level's clock network and loads, on a ramp of 0.5 mV a cycle and
-       then 0.1 mV a cycle. An equilibrium past a trip point is never
+       top level's clock network and loads, each on its own input ramped at
+       0.5 mV a cycle, taken at the last decision that left the flag clear,
+       so they lie at most one step inside the comparator's. An equilibrium
+       past a trip point is never
        accepted from a run that ended short of it: such a point goes on with
        VOUT at its equilibrium, and is settled only when VOUT stayed within
        0.1 mV of it with neither comparator flag set over the judged cycles.
      - tests/test_settle.py (the two records must not settle);
-       ``make trip-check`` (results/trip_points.txt, the short bench within
-       0.08 mV of a 0.1 mV ramp of the whole loop); error_mismatch of the
+       ``make trip-check`` (results/trip_points.txt, every trip point of a
+       0.1 mV ramp of the whole loop inside the short bench's 0.5 mV bracket
+       at tt, slow and fast); error_mismatch of the
        sign-off run of 9f3883f, where all 20 samples settled inside their own
        trip points.
    * - DR-20
@@ -377,3 +380,120 @@ circuits. AR marks a row found in the plan of a later stage.
      - medium
      - As DR-20.
      - As DR-20.
+
+Fourth round: the settled bench at review, and the plan for the drawn control blocks
+------------------------------------------------------------------------------------
+
+The landed settled bench was read as at a design review and its run folders
+inspected in one whole sign-off run, where each segment's fit was read and
+the code bench rerun at codes 63 and 64. The stage that draws the
+comparators, phase generators and clock gates, and the rule that points
+share nothing, were then worked through by arithmetic on the plan, the
+landed circuits and their records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 34 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-23
+     - The settled bench kept each corner and sample's trip points, array
+       fit and comparator noise in a store beside the points' run folders,
+       with a lock, so a point's figures came from another point's
+       simulations, a fault's rerun could read them, and points waiting on
+       the lock held cores idle.
+     - high
+     - No store, cache or lock. Every point runs its own trip, array, noise
+       and code benches in its own run folder. Both comparators ramp in one
+       run, each on its own input and across its own edge only, which
+       paid for the repeat at every point.
+     - tests/test_settle_isolation.py (a point that opens a file outside
+       its folder fails); the per-part CPU of every point in the README's
+       CPU table from @@CIRUN@@.
+   * - DR-24
+     - The code bench put the held equilibrium 0.2 to 1.8 mV below the
+       loop's at every tt point, so nine tt points took a second 1.2 us
+       loop run.
+     - medium
+     - The bench held VOUT at each level through 0.5 ohm, so its switches
+       opened at that level instead of at the bottom of the loop's sawtooth,
+       and it ran at trtol=7 where the loop decks run at 1. VOUT now runs free
+       on the 5 nF with the load sink in each window, the deck runs at
+       trtol=1, and the two levels lie 3 mV either side of the prediction,
+       since the array's current bends with VOUT at slow. The bench meets the
+       loop within 0.15 mV at all twelve nominal points.
+     - results/code_bench.txt (``make code-check``, the code bench against
+       the loop at tt, slow and fast); the runs a point in the README from
+       @@CIRUN@@.
+   * - AR-6
+     - Once nothing is shared, the trip ramps, array fit and .noise would run
+       at all 32 points, about 16 CPU minutes more, while the whole CI sat
+       at its 200 CPU minutes.
+     - high
+     - The trip bench runs both edges in one run of 0.58 us (about 11 CPU s
+       a point); the segments' fit stays. The code bench runs its transient
+       once instead of twice, the trip and array decks of the settled bench
+       run with KLU, and the model bench's transistor step stops once its
+       undershoot is past (the same undershoot within 0.0003 mV at 36 to 47%
+       less CPU).
+     - The whole CI timed, wall and CPU, with the table per bench in the
+       README (@@CIRUN@@); ci_time_budget in signoff/pending while over.
+   * - AR-7
+     - The dead-time row judged only the weight-64 phase generator, which
+       has the most margin. At weight 1 the sensed path drives a fan-out of
+       1 to 2 while NB's fall per driver finger is the same at every weight,
+       and a core drawn once with weight-64 pre-drivers would switch about
+       0.32 pF more at slow, 1 mA.
+     - medium
+     - The locked row dead_time is the least over all seven generators,
+       each driving its own segment. A core drawn once stops at the NANDs,
+       and the pre-drivers scale with weight.
+     - The drawn control blocks' stage, not built yet (nol_gen in
+       signoff/pending).
+   * - AR-8
+     - The comparator ties its reference decoupling to VSS, while the
+       package stage must sense the references' ground at the capacitor. A
+       comparator drawn and signed off that way would need a new port,
+       layout, LVS and extraction later.
+     - medium
+     - The drawn comparator brings the decoupling's ground out on its own
+       pin (REFGND), tied to VSS at the top level until the package stage.
+     - The drawn control blocks' stage, not built yet (window_comparator in
+       signoff/pending).
+   * - AR-9
+     - The clock gate's locked row (GCLK at most 0.2 V while gated off)
+       reads 0.020 to 0.029 V at every crossing and cannot catch a drawing
+       slip. What drawing changes is GCLK's delay and high time, which set
+       the length of phase A.
+     - low
+     - The locked row stays, and a row of our own will hold GCLK's high
+       time at slow to a limit that keeps the unit's transfer at 90%.
+     - The drawn control blocks' stage, not built yet (clock_gate in
+       signoff/pending).
+   * - DR-25
+     - The seven segments do not carry equal conductance per unit on the
+       extraction (61.5 uS per unit in segment 0 against 56.1 uS in segment
+       6 at tt), so the code's current steps by +6.2 uA from code 63 to 64
+       at tt and by -3.6 uA at fast, where it is not monotonic.
+     - high
+     - Not fixed yet. The compact array makes the conductance and the
+       offset current per unit equal across the segments.
+     - The compact array's stage: each segment's per-unit slope and
+       intercept at tt, slow and fast, and the code bench monotonic at every
+       major carry.
+   * - AR-10
+     - The adaptive clock's mode step on today's array: code 11 at tt, VIN
+       0.8 V, 0.2 mA on twice the units at half the rate moves the held
+       output by about -7.5 mV at m = 1 and -13.5 mV at m = 2, and a point
+       held near the low trip point would cycle between modes.
+     - high
+     - The equal segments of DR-25, and a lockout in the law: a flag at
+       m > 0 returns to m = 0 and blocks further mode steps until the code
+       changes.
+     - The adaptive clock's stage, not built yet: the shift at a mode step
+       printed at every corner and a run near the low trip point that
+       returns to m = 0 once and then holds.

@@ -273,7 +273,7 @@ Segments alone mispredict the held equilibrium
    on the load capacitor (benches/array_code.sp), which brought those points
    to within 0.4 mV.
 
-Code bench low at tt
+Code bench below the loop at tt
    In the sign-off run of 9f3883f the code bench put the held equilibrium
    within 0.2 mV of the loop's at fast and 0.1 to 1.2 mV below it at slow,
    but 0.2 to 1.8 mV below it at every tt point, so the first run at nine of
@@ -281,7 +281,23 @@ Code bench low at tt
    second run. The segments' sum was within 0.8 mV at tt. Neither the
    capacitor's charge correction (removing it moved the figure by under
    0.05 mV) nor the comparators' clock and supply load (added to the bench at
-   four points, under 0.2 mV) explains it, and the cause is not found.
+   four points, under 0.2 mV) explains it.
+   Changing the differences between the bench and the loop deck one at a
+   time at tt, VIN 0.7 V, 1 mA found the cause. The bench held VOUT at each
+   level through 0.5 ohm while it measured, so the capacitors let go with
+   VOUT at that level, whereas in the loop VOUT falls along its sawtooth
+   under the load and the switches open at its bottom. Releasing VOUT moved
+   the bench by +0.70 mV there. The held bench also read its current as the
+   average of a spiky source current, which moved by up to 0.6 mV with the
+   time-step setting, and it ran at ngspice's default trtol of 7 while the
+   loop decks run at 1 because they hold XSPICE devices. The bench now
+   releases VOUT 1 ns before each window, so VOUT rides on the 5 nF with the
+   load sink, and reads the current from the sink and the capacitor's charge
+   change, at trtol=1. At slow the array's current bends with VOUT, and the
+   line through levels 10 mV either side of the prediction put the
+   equilibrium 0.5 mV low, so the levels now lie 3 mV either side. The bench
+   meets the loop within 0.15 mV at all twelve nominal points (make
+   code-check, results/code_bench.txt).
 
 Code bench across its own VOUT step
    The first form of benches/array_code.sp measured its low level over three
@@ -315,6 +331,32 @@ Short benches stopped by a time step too small
    value and the run in SIGNOFF FAIL. Each short bench of the settled bench
    that stops so is now run again at a relative tolerance of 1e-4, which
    completed all three.
+
+Points that read each other's records
+   The settled bench kept each corner and sample's trip points, array fit
+   and comparator noise in a store beside the points' run folders, with a
+   lock. In a whole sign-off run of c297353, tt, VIN 0.7 V, 0.2 mA read its
+   comparator noise from the record of another point, and tt, VIN 0.8 V,
+   0.2 mA its trip points from another point's ramp. A point's figures then
+   came from another bench's simulations, a planted fault's rerun could read
+   them, and the points that waited on the lock held their cores idle. The
+   store and the lock are gone. Every point runs its own trip, array, noise
+   and code benches in its own folder, and tests/test_settle_isolation.py
+   fails if a point opens a file outside it.
+
+Code bench simulated twice
+   benches/array_code.sp ran its transient twice in one ngspice process:
+   once for its .meas lines, which ngspice in batch mode runs from the
+   netlist, and once more for the ``run`` of its control block. A deck
+   whose .meas lines are all ``param=`` (the loop decks) runs once, so only
+   the code bench paid it, about half of its CPU at every point.
+
+Trip ramps finer than 0.5 mV a cycle at tt
+   The one-run trip bench at 0.25 and 0.1 mV a cycle stopped at tt, VIN
+   0.8 V, 0.2 mA with a time step too small at node vdd (0.25 mV at 452 ns,
+   neither comparator near its edge), and completed only on its rerun at a
+   relative tolerance of 1e-4, at about twice the CPU. At 0.5 mV a cycle the
+   same point completed at the first try in 11 CPU s.
 
 Truncation tolerance of 2 with KLU
    KLU with ``set xtrtol=2`` ran the loop 1.4 times faster and had met the

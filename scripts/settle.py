@@ -562,7 +562,9 @@ def loop_trips(work, header, netlist, params, trips, span=1e-3):
     return trip_points(table, loopmeas.setting(settings, "vdd"), switch, span)
 
 
-def measure_code(work, header, netlist, code, centre, span=10e-3):
+# The array's current bends with VOUT, most at slow, so the two levels lie 3 mV
+# either side of the prediction. At 10 mV the line put the slow equilibrium 0.5 mV low.
+def measure_code(work, header, netlist, code, centre, span=3e-3):
     folder = work / f"code{code}"
     params = {"code": code, "vlow": centre - span, "vhigh": centre + span, "cload": deck_value("cload")}
     return code_line(decks.mended(folder, lambda extra: write_deck(folder, header, netlist, params, extra, CODE_DECK),
