@@ -20,7 +20,7 @@ Verilator. The comparators' schematic carries estimated wire loads. Those of
 the phase generators and clock gates carry none yet, and neither do the lines
 from the phase generators to the array. "Model" means the real-number SystemVerilog model
 in Icarus, whose figures come from block benches run at the same corner.
-Unless stated otherwise the run is the sign-off run of commit 9f3883f
+Unless stated otherwise the run is the sign-off run of commit bae54f7
 (``signoff run signoff/gaubrel.toml`` from ``.ci/run`` on a clean clone), in
 which every row of the specification was met.
 
@@ -159,10 +159,11 @@ the reference decoupling are biased as at the start of integration, and the
 input-referred density S over 20 to 100 MHz gives σ² = S/(2·T_int) with the
 integration time T_int from a transient of the comparator. σ is 0.33 mV at
 tt, 0.30 mV at slow and 0.37 mV at fast for either comparator. Every
-regulation point prints its margin to each trip point in units of σ. In the
-sign-off run the nominal points hold 4.5 to 60 σ from the nearer trip point,
-rarer than one noise trip in 5 ms, and three of the twenty mismatch samples
-at tt, 1 mA hold 2.7 to 3.4 σ, about one trip in 5 to 70 µs. A trip counts
+regulation point prints its margin to each trip point in units of σ, taken
+to trip points that lie up to 0.5 mV inside the comparator's own. In the
+sign-off run the nominal points hold 4.4 to 59 σ from the nearer trip point,
+rarer than one noise trip in 4 ms, and three of the twenty mismatch samples
+at tt, 1 mA hold 2.4 to 3.2 σ, about one trip in 2.5 to 27 µs. A trip counts
 one step towards the window's centre. A transient with noise sources of that
 σ at the comparator inputs (``make noise-trip``, extracted array) shows this
 at tt, VIN 0.7 V, 1 mA: code 92, 0.2 mV inside its trip point, tripped once
@@ -198,6 +199,9 @@ undershoot agrees with the transistors' within 2.6 mV at every corner (0.88 mV a
 
 .. image:: plots/load_step.png
    :alt: load step on the extracted loop and the model at tt, slow and fast
+
+The transistor traces stop once VOUT has stayed 3 mV above its lowest point
+for 0.2 µs, 1.4 to 1.6 µs into the record, while the model's run on to 2.5 µs.
 
 A settled state before the step may lie anywhere in the window, which moves the
 undershoot by up to 20 mV. The step bench starts at VREF.

@@ -409,11 +409,11 @@ landed circuits and their records.
      - high
      - No store, cache or lock. Every point runs its own trip, array, noise
        and code benches in its own run folder. Both comparators ramp in one
-       run, each on its own input and across its own edge only, which
-       paid for the repeat at every point.
+       run, each on its own input and across its own edge only, at 9 to 13
+       CPU s a point.
      - tests/test_settle_isolation.py (a point that opens a file outside
        its folder fails); the per-part CPU of every point in the README's
-       CPU table from @@CIRUN@@.
+       CPU table from the sign-off run of bae54f7.
    * - DR-24
      - The code bench put the held equilibrium 0.2 to 1.8 mV below the
        loop's at every tt point, so nine tt points took a second 1.2 us
@@ -428,7 +428,7 @@ landed circuits and their records.
        loop within 0.15 mV at all twelve nominal points.
      - results/code_bench.txt (``make code-check``, the code bench against
        the loop at tt, slow and fast); the runs a point in the README from
-       @@CIRUN@@.
+       the sign-off run of bae54f7.
    * - AR-6
      - Once nothing is shared, the trip ramps, array fit and .noise would run
        at all 32 points, about 16 CPU minutes more, while the whole CI sat
@@ -441,7 +441,9 @@ landed circuits and their records.
        undershoot is past (the same undershoot within 0.0003 mV at 36 to 47%
        less CPU).
      - The whole CI timed, wall and CPU, with the table per bench in the
-       README (@@CIRUN@@); ci_time_budget in signoff/pending while over.
+       README: 35 min 33 s and 222.5 CPU minutes in the sign-off run of
+       bae54f7, on a machine 7 to 13% slower than in that of 9f3883f, so
+       ci_time_budget stays in signoff/pending.
    * - AR-7
      - The dead-time row judged only the weight-64 phase generator, which
        has the most margin. At weight 1 the sensed path drives a fan-out of

@@ -260,6 +260,12 @@ Sign-off run over its time budget
    The CI run of c127457, the same simulation with every figure the same,
    took 29 minutes 22 seconds and 188.7 CPU minutes, inside the budget by less
    than the machine's speed varies from run to run.
+   Once every point ran its own short benches, with the trip bench in one run
+   and the code bench mended so that every point settled in its first loop
+   run, the run of bae54f7 took 35 minutes 33 seconds and 222.5 CPU minutes on
+   a machine whose unchanged start-up runs were 7 to 13% slower. The short
+   benches cost 66 CPU s a point, about what the second runs and the shared
+   benches cost before, and the budget stays open.
 
 Segments alone mispredict the held equilibrium
    The first form of the predicted start took each code's current from the

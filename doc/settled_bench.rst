@@ -42,9 +42,11 @@ Short benches
      - sigma of each comparator's decision (README, Comparator noise)
    * - code
      - ``benches/array_code.sp``, the chosen code's segments switching
-       together on the load capacitor, VOUT at two levels 10 mV either side
-       of the prediction
-     - the code's own line G (VIN − VOUT) + I
+       together on the load capacitor with the load sink, VOUT set to two
+       levels 3 mV either side of the prediction between the windows and
+       free in them, at trtol=1
+     - the code's own line G (VIN − VOUT) + I, from the sink and the
+       capacitor's charge change
 
 The mismatch samples' trip points lie within 6 mV of the nominal ones, so
 each ramp only crosses its own edge. A ramp of 0.5 mV a cycle brackets the
@@ -64,11 +66,19 @@ points, because the loop holds the first such code that it meets. That code
 is then measured on the code bench, which corrects the segments' sum, and the
 first run starts at that code with VOUT at its equilibrium. It lasts 1.2 µs.
 
+The code bench lets VOUT run free on the 5 nF with the load sink in each of
+its windows, because in the loop the switches open at the bottom of VOUT's
+sawtooth, and it runs at trtol=1 as the loop decks do (ngspice takes that
+setting whenever XSPICE devices are present). ``make code-check`` records its
+equilibrium against the loop's first run at the twelve nominal points
+(results/code_bench.txt), within 0.15 mV.
+
 Acceptance
 ----------
 
 Over the cycles that held the final code the bench projects the code's
-equilibrium, V∞ = mean VOUT + (C/G)·dVOUT/dt, with G from the code bench. A
+equilibrium, V∞ = mean VOUT + (C/G)·dVOUT/dt, with G from the code bench where
+it measured the held code and from the segments' sum otherwise. A
 point is settled when its run held the code it started with for the 50 judged
 cycles, V∞ lies inside both trip points and the mean VOUT of the judged cycles
 lies within 1 mV of V∞.

@@ -35,7 +35,7 @@ are schematics. Corners are those of the specification: tt (27 °C, VDD 1.2 V, V
 1.32 V, MIM wcs, VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the
 load over 0.2 and 1 mA.
 
-Every figure in this section comes from the sign-off run of commit 9f3883f,
+Every figure in this section comes from the sign-off run of commit bae54f7,
 started by `.ci/run` on a clean clone with an empty HOME on an eight-core
 machine, unless a row names another run. That run met every row of the
 specification with the quiescent stretch row missed, caught all four planted
@@ -47,12 +47,12 @@ and are simulated from their schematics.
 
 | Figure | Limit | Value (worst over the run) | Point | Source |
 |---|---|---|---|---|
-| Error over the held cycles (error_mv) | ≤ 30 mV | 18.58 mV | fast, VIN 0.7 V, 1 mA | extracted array |
-| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 18.55 mV | tt, VIN 0.8 V, 1 mA, sample 5 | extracted array |
+| Error over the held cycles (error_mv) | ≤ 30 mV | 18.62 mV | fast, VIN 0.7 V, 1 mA | extracted array |
+| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 18.41 mV | tt, VIN 0.7 V, 1 mA, sample 5 | extracted array |
 | Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 18.13 mV | fast, VIN 0.7 V, 1 mA | extracted array |
 | Code change over the held cycles (code_span) | 0 | 0 at every point | | extracted array |
-| Ripple (ripple_mv) | ≤ 5 mV | 1.78 mV | tt, VIN 0.7 V, 1 mA | extracted array |
-| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 86.24 % | slow, VIN 0.7 V | extracted array |
+| Ripple (ripple_mv) | ≤ 5 mV | 1.51 mV | fast, VIN 0.8 V, 1 mA | extracted array |
+| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 86.31 % | slow, VIN 0.7 V | extracted array |
 | Quiescent current (iq_ua) | ≤ 80 µA | 52.79 µA | tt, VIN 0.8 V, 0.2 mA | extracted array |
 | Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 41.24 mV (35.29 at tt, 34.75 at fast) | slow | extracted array |
 | Back in the window (recovery_us) | ≤ 3 µs | 1.24 µs (1.02 at tt, 0.92 at fast) | slow | extracted array |
@@ -73,45 +73,47 @@ runs it took, and the smaller noise margin in units of the comparator's sigma.
 
 | Point | Trip points | Error | Equilibrium | Ripple | Efficiency | Quiescent | Code, restarts, runs | Noise margin, sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt, VIN 0.7 V, 0.2 mA | −20.40 / +19.75 mV | 10.27 mV | 10.84 mV | 0.35 mV |  |  | 17, 0, 1 | 27.2 |
-| tt, VIN 0.8 V, 0.2 mA | −20.40 / +19.75 mV | 0.76 mV | 0.63 mV | 0.23 mV |  | 52.8 µA | 11, 1, 2 | 60.2 |
-| tt, VIN 0.7 V, 1 mA | −20.40 / +19.75 mV | 18.07 mV | 18.05 mV | 1.78 mV | 86.7 % |  | 91, 0, 1 | 6.4 |
-| tt, VIN 0.8 V, 1 mA | −20.40 / +19.75 mV | 17.85 mV | 17.63 mV | 1.53 mV | 89.3 % |  | 61, 0, 1 | 8.0 |
-| slow, VIN 0.7 V, 0.2 mA | −20.10 / +20.05 mV | 2.07 mV | 2.23 mV | 0.19 mV |  |  | 22, 0, 1 | 58.5 |
-| slow, VIN 0.8 V, 0.2 mA | −20.10 / +20.05 mV | 5.82 mV | 6.41 mV | 0.40 mV |  |  | 15, 0, 1 | 44.8 |
-| slow, VIN 0.7 V, 1 mA | −20.10 / +20.05 mV | 4.39 mV | 4.36 mV | 1.35 mV | 86.2 % |  | 111, 0, 1 | 51.2 |
-| slow, VIN 0.8 V, 1 mA | −20.10 / +20.05 mV | 4.25 mV | 4.35 mV | 1.72 mV | 88.8 % |  | 74, 0, 1 | 51.5 |
-| fast, VIN 0.7 V, 0.2 mA | −21.00 / +19.14 mV | 13.83 mV | 13.81 mV | 0.29 mV |  |  | 15, 0, 1 | 14.9 |
-| fast, VIN 0.8 V, 0.2 mA | −21.00 / +19.14 mV | 5.02 mV | 4.74 mV | 0.31 mV |  |  | 10, 0, 1 | 39.6 |
-| fast, VIN 0.7 V, 1 mA | −21.00 / +19.14 mV | 18.58 mV | 18.13 mV | 1.52 mV | 86.6 % |  | 82, 0, 1 | 4.5 |
-| fast, VIN 0.8 V, 1 mA | −21.00 / +19.14 mV | 14.14 mV | 13.61 mV | 1.50 mV | 88.7 % |  | 54, 0, 1 | 16.9 |
+| tt, VIN 0.7 V, 0.2 mA | −20.13 / +19.63 mV | 10.83 mV | 10.84 mV | 0.23 mV |  |  | 17, 0, 1 | 26.8 |
+| tt, VIN 0.8 V, 0.2 mA | −20.13 / +19.63 mV | 0.69 mV | 0.63 mV | 0.24 mV |  | 52.8 µA | 11, 0, 1 | 59.4 |
+| tt, VIN 0.7 V, 1 mA | −20.13 / +19.63 mV | 18.33 mV | 18.04 mV | 1.34 mV | 86.8 % |  | 91, 0, 1 | 6.0 |
+| tt, VIN 0.8 V, 1 mA | −20.13 / +19.63 mV | 18.04 mV | 17.64 mV | 1.34 mV | 89.3 % |  | 61, 0, 1 | 7.6 |
+| slow, VIN 0.7 V, 0.2 mA | −19.63 / +19.63 mV | 2.20 mV | 2.23 mV | 0.13 mV |  |  | 22, 0, 1 | 57.1 |
+| slow, VIN 0.8 V, 0.2 mA | −19.63 / +19.63 mV | 6.27 mV | 6.40 mV | 0.14 mV |  |  | 15, 0, 1 | 43.4 |
+| slow, VIN 0.7 V, 1 mA | −19.63 / +19.63 mV | 4.43 mV | 4.37 mV | 1.15 mV | 86.3 % |  | 111, 0, 1 | 49.8 |
+| slow, VIN 0.8 V, 1 mA | −19.63 / +19.63 mV | 4.36 mV | 4.34 mV | 1.02 mV | 89.1 % |  | 74, 0, 1 | 50.1 |
+| fast, VIN 0.7 V, 0.2 mA | −20.63 / +19.13 mV | 13.96 mV | 13.82 mV | 0.27 mV |  |  | 15, 0, 1 | 14.8 |
+| fast, VIN 0.8 V, 0.2 mA | −20.63 / +19.13 mV | 4.88 mV | 4.73 mV | 0.29 mV |  |  | 10, 0, 1 | 39.5 |
+| fast, VIN 0.7 V, 1 mA | −20.63 / +19.13 mV | 18.62 mV | 18.13 mV | 1.46 mV | 86.6 % |  | 82, 0, 1 | 4.4 |
+| fast, VIN 0.8 V, 1 mA | −20.63 / +19.13 mV | 14.13 mV | 13.61 mV | 1.51 mV | 88.7 % |  | 54, 0, 1 | 16.9 |
 
 Mismatch samples of that run at tt (error_mismatch, five fixed-seed samples a
-point). Every sample settled with its equilibrium inside its own trip points,
-none past one. The samples' trip points (low / high, mV) are −21.00/+18.15,
-−20.50/+19.85, −20.30/+18.45, −19.20/+19.05 and −22.20/+20.05.
+point). Every sample settled in its first run with its equilibrium inside its
+own trip points. The samples' trip points (low / high, mV) are −20.63/+18.13,
+−20.13/+19.63, −20.13/+18.13, −18.63/+18.63 and −21.63/+20.13.
 
 | Point | Samples settled | Error, worst | Equilibrium, worst | Codes | Runs of the five | Noise margin, least, sigma |
 |---|---|---|---|---|---|---|
-| tt, VIN 0.7 V, 0.2 mA | 5 of 5 | 11.02 mV | 10.95 mV | 17 to 17 | 7 | 23.0 |
-| tt, VIN 0.8 V, 0.2 mA | 5 of 5 | 1.08 mV | 0.95 mV | 11 to 11 | 10 | 55.9 |
-| tt, VIN 0.7 V, 1 mA | 5 of 5 | 18.12 mV | 18.17 mV | 90 to 91 | 5 | 2.7 |
-| tt, VIN 0.8 V, 1 mA | 5 of 5 | 18.55 mV | 17.98 mV | 61 to 61 | 6 | 2.7 |
+| tt, VIN 0.7 V, 0.2 mA | 5 of 5 | 11.04 mV | 10.95 mV | 17 to 17 | 5 | 22.3 |
+| tt, VIN 0.8 V, 0.2 mA | 5 of 5 | 0.94 mV | 0.95 mV | 11 to 11 | 5 | 54.9 |
+| tt, VIN 0.7 V, 1 mA | 5 of 5 | 18.41 mV | 18.18 mV | 90 to 91 | 5 | 3.2 |
+| tt, VIN 0.8 V, 1 mA | 5 of 5 | 18.28 mV | 17.99 mV | 61 to 61 | 5 | 2.4 |
 
-The settled points moved from those of the earlier bench (sign-off run of
-053a3b2) in two ways. The trip points at 0.1 mV a cycle lie up to 0.5 mV
-nearer the window's centre than those read at 0.5 mV a cycle, so at tt, VIN
-0.7 V, 1 mA the code kept before (92, equilibrium +19.54 mV) now lies only
-0.2 mV inside the high trip point, and the bench, which walks from the
-technique's own code to the first code inside, starts at 91. At fast, VIN
-0.8 V, 1 mA it keeps 54 where the earlier bench kept 55.
+Every point, nominal and mismatch, settled in its first run (1.0 loop runs
+a point against 1.28 in the sign-off run of 9f3883f), because the code bench
+now gives the loop's equilibrium within 0.15 mV. Every nominal point held the
+same code as in that run, with its equilibrium within 0.01 mV. The trip points are the inner
+ends of the trip bench's 0.5 mV brackets, so they lie up to 0.5 mV inside the
+comparators' own (tt −20.13/+19.63 mV here against −20.40/+19.75 mV on the
+earlier 0.1 mV ramp).
 
-The noise margins are an estimate. Every other point holds 4.5 to 60 sigma from both
-trip points, so a noise trip there is rarer than once in 5 ms. Three mismatch samples at tt, 1 mA hold only 2.7 to 3.4 sigma inside
-their high trip point (sample 3 at VIN 0.7 V and samples 1 and 3 at VIN 0.8 V),
-where noise would trip the comparator about once in 5 to 70 µs. Each such
-trip counts one step down, to a code further inside, as the noise transient
-below shows at the nominal point.
+The noise margins are an estimate, taken to those inner trip points, so they
+are short by up to 1.5 sigma. Every nominal point holds 4.4 to 59 sigma from
+both trip points, so a noise trip there is rarer than once in 4 ms. Three
+mismatch samples at tt, 1 mA hold only 2.4 to 3.2 sigma inside their high
+trip point (sample 4 at VIN 0.7 V and samples 1 and 3 at VIN 0.8 V), where
+noise would trip the comparator about once in 2.5 to 27 µs. Each such trip
+counts one step down, to a code further inside, as the noise transient below
+shows at the nominal point.
 
 The quiescent current at tt rose from 37.6 µA in the first cut's sign-off run
 (schematic array) to 52.8 µA on the extracted array, which misses the 40 µA
@@ -119,7 +121,7 @@ stretch row: the comparators draw 2.4 µA more each (`make comparator`,
 schematic) and the drawn gate lines add their wiring.
 
 Efficiency at slow fell from 91.3 % on the schematic with estimated wire loads
-(first cut's sign-off run) to 86.2 % on the extracted array: the drawn array
+(first cut's sign-off run) to 86.3 % on the extracted array: the drawn array
 carries 8.0 pF of wiring (7,989 fF in 802 capacitors, `make array-extracted`,
 extracted), about five times the estimate, with 5.7 pF of it on the 28 gate
 lines, and the PMOS lines charge theirs from VIN into ground every cycle. The
@@ -144,58 +146,24 @@ against 0.06 mm² for the whole macro, and that row is open as well
 
 ### Settled regulation
 
-At 0.2 mA the output pole C/G is 5 to 8 µs, so the regulation bench
-(`scripts/settle.py`, a command bench) fast-forwards the charge on the
-off-chip capacitor and leaves every decision to the circuit.
+The regulation bench (`scripts/settle.py`, a command bench) fast-forwards the
+charge on the off-chip capacitor and leaves every decision to the circuit
+(doc/settled_bench.rst). Every point of a row is its own run in its own run
+folder, and points share nothing. A point runs these, in order:
 
-Three short benches run first, once per corner and sample, and the points of
-that sample share their figures:
+| Part | Deck | Simulated | CPU a point, run of bae54f7 |
+|---|---|---|---|
+| trip points | benches/trips.sp | 0.58 µs, both comparators on their own inputs | 9.1 to 25.8 s, mean 12.9 |
+| array fit | benches/model/array.sp | 0.37 µs, each segment alone at two VOUT levels | 15.0 to 49.7 s, mean 20.5 |
+| comparator noise | benches/blocks/comparator_noise.sp | .noise and a short transient | 7.3 to 11.2 s, mean 8.6 |
+| code | benches/array_code.sp | 0.2 µs, the predicted code at two VOUT levels | 16.1 to 52.9 s, mean 24.2 |
+| loop | benches/regulation.sp | 1.2 µs a run, 1.0 runs a point | 114 to 202 s, mean 149.4 |
 
-| Bench | Deck | Gives |
-|---|---|---|
-| trip points | benches/trips.sp: both comparators with the top level's clock buffer, clock gates, sense line and counter input buffers, VOUT forced through 1 Ω | VOUT at the decision edge of the first cycle that sets ABOVE or BELOW, on a ramp of 0.5 mV a cycle and then of 0.1 mV a cycle from 0.8 mV inside the first result |
-| array | benches/model/array.sp, each segment switching alone at VOUT 0.48 and 0.52 V (once per VIN) | each segment's current into VOUT as G_k (VIN − VOUT) + I_k |
-| comparator noise | benches/blocks/comparator_noise.sp | sigma of each comparator's decision (below) |
-
-From the technique's own code the bench steps towards the window, by the
-segments' sum, to the first code whose equilibrium lies inside the trip
-points, because the loop holds the first such code that it meets. That code is
-then measured with all its segments switching together on the load capacitor
-(benches/array_code.sp, VOUT at two levels 10 mV either side of the
-prediction), which corrects the segments' sum by up to 5.6 mV at fast,
-0.2 mA. At tt, though, it puts the equilibrium 0.2 to 1.8 mV below the loop's
-(sign-off run of 9f3883f), so nine tt points take a second run. The first run
-starts at that code with VOUT at its equilibrium and lasts 1.2 µs.
-
-Over the cycles that held the final code the bench projects the code's
-equilibrium, V∞ = mean VOUT + (C/G)·dVOUT/dt, with G from the array benches. A
-point is settled when its run held the code it started with for the 50 judged
-cycles, V∞ lies inside both trip points and the mean VOUT of the judged cycles
-lies within 1 mV of V∞. A V∞ past a trip point is never taken from a run that
-ended short of it. The ramp has no ripple, while the loop's comparators decide
-on VOUT with its ripple, so a point whose V∞ lies at most 1 mV past a trip
-point, with its code held and neither comparator flag set, runs again with
-VOUT at V∞. It is settled only if VOUT then stays within 0.1 mV of V∞ over the
-judged cycles with neither flag set, and the bench prints how far past the
-ramp's trip point it held.
-
-Any other run leads to a restart. It starts at V∞ with PRESET at the held code
-when V∞ lies inside the trip points, and otherwise on the projected path
-0.5 µs before the trip point that it meets, never beyond it. A run that ends
-while the loop still counts goes on for 0.8 µs from the count and VOUT where
-they stood. Under a kick CODE does not show the count, so the count is followed
-by the counter's own rule through every clock edge, and a CODE that the rule
-does not give fails the run. The deck starts VOUT at the top of its ripple,
-I·T/4C above the requested mean, and every restart also takes off the offset
-that the run before it showed over its first four cycles. At most four
-restarts and eight runs are made. Each run is its own ngspice process with the
-same seed, and a run whose CODE differs from PRESET at release fails. The
-figures are those of the last 50 cycles of the last run.
-
-Every held point also prints its margin to each trip point in units of the
-comparator's sigma (VOUT at the decision edges, taken to V∞), the base-10
-logarithm of the trip probability per decision (both Gaussian tails) and of
-the mean time between noise trips.
+The highest trip and array figures are mismatch samples whose bench stopped
+on a time step too small and ran again at a relative tolerance of 1e-4 (the
+four trip benches of sample 3 and two array benches of sample 5). The code
+bench runs at trtol=1 and costs most at fast, where the flips are fastest
+(41 to 53 s). A point took 169 to 274 CPU s, 6,902 s for the 32 points.
 
 `make regulation-frozen` runs the fast point on a copy with the counter's
 outputs frozen at PRESET (tests/cases/frozen_counter.patch), where every row
@@ -258,17 +226,18 @@ corner before the model, through signoff's header and netlist (extracted array):
 each segment switching alone at VOUT 0.48 and 0.52 V for g_u and i_off, both
 comparators on slow ramps for their trip points and a 2 mV overdrive for their
 delay, and the array at rest with the comparators for the control current.
-The bench `model` then runs the transistor load step (ending 2 µs after the
-step) and the model's from the same start and prints undershoot_delta_mv. The
+The bench `model` then runs the transistor load step, which stops once VOUT
+has stayed 3 mV above its lowest point for 0.2 µs (at most 2 µs after the
+step), and the model's from the same start, and prints undershoot_delta_mv. The
 bench `model_range` runs the model alone over 0.2 to 1 mA in 0.1 mA steps at
 VIN 0.7 and 0.8 V from both sides of the window, and the VREF steps, and its
 worst settled error is held to 30 mV by a row of our own (model_error), so a
 comparator fault reruns the block benches and the model but not the loop.
 The datasheet's load-range and VREF plots come from it.
 
-Figures of the model benches in the sign-off run of 9f3883f (block benches on
+Figures of the model benches in the sign-off run of bae54f7 (block benches on
 the extracted array and schematic comparators, then the model), equal to those
-of the run of 053a3b2:
+of the runs of 9f3883f and 053a3b2:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -312,7 +281,7 @@ idle cycle toggles one inverter, the two flag samplers and the clock gate
 
 | Figure | Value | Source, run |
 |---|---|---|
-| Logic bench failures, 11 scenarios | 0 | RTL in the model, Icarus, sign-off run of 9f3883f |
+| Logic bench failures, 11 scenarios | 0 | RTL in the model, Icarus, sign-off run of bae54f7 |
 | Unknown outputs after reset | 0 | RTL, Icarus, same run |
 | Setup slack, slow library (1.08 V, 125 °C) | 2.66 ns | routed counter, OpenSTA in the flow, same run |
 | Hold slack, fast library (1.32 V, −40 °C) | 0.11 ns | same |
@@ -341,7 +310,8 @@ must turn a passing row into a failing one.
 | counter_clamp_dropped | CODE = N + K without its clamp at 127 | logic_bench (1609 failed checks, RTL in the model, Icarus) | gaubrel |
 
 Every figure of this table is from the fault runs of the sign-off run of
-9f3883f, in which all four faults were caught.
+bae54f7, in which all four faults were caught, and equals that of the run of
+9f3883f.
 
 A slip in the phase generator's non-overlap sense was tried first as the
 second circuit fault, in three forms: each NAND sensing the other side's
@@ -370,14 +340,16 @@ supply and VOUT of the unit benches through 0.5 Ω.
 | `make approach` | approach_tt.txt | the 30 µs light-load approach on transistors |
 | `make sim-settings` | sim_settings.txt | the loop decks with KLU and with KLU and xtrtol=2 against the baseline, extracted array |
 | `make trip-check` | trip_points.txt | the short trip bench against a 0.1 mV ramp of the whole loop, extracted array |
+| `make code-check` | code_bench.txt | the code bench's equilibrium against the loop's first run at the twelve nominal points, extracted array |
 | `make noise-trip` | noise_trip.txt | a settled run with each comparator's noise at its input, extracted array |
 
 The records of `make array-transfer` and `make array-current` committed before
 the benches moved to real sources no longer matched the circuits. Rerun on the
 old benches, the circuits gave the figures of the new records within 1e-4, so
-the sources themselves moved the sizing figures by no more than that. The trip
-bench gives the whole loop's trip points within 0.023, 0.075 and 0.022 mV at
-tt, slow and fast.
+the sources themselves moved the sizing figures by no more than that. Every
+trip point of the whole loop lies inside the trip bench's 0.5 mV bracket at
+tt, slow and fast, and the code bench gives the loop's equilibrium within
+0.15 mV at all twelve nominal points.
 
 The fast-corner yield run (`make yield`, fast, VIN 0.8 V, 0.2 mA, 20 fixed-seed
 samples and the nominal run, approached from above and from below, one target
@@ -399,7 +371,7 @@ The datasheet, doc/datasheet.rst, gives the macro's pins, operating conditions,
 electrical table over the corners and its plots. `make datasheet
 DATASHEET_SPEC=... DATASHEET_RUN=...` writes its tables (doc/tables) and plots
 (doc/plots) from the output of a whole sign-off run of signoff/gaubrel.toml;
-those committed come from the run of 9f3883f.
+those committed come from the run of bae54f7.
 
 ## Getting started
 
@@ -432,45 +404,55 @@ in Verilator. The budget for the whole of `.ci/run` on a clean clone, set-up and
 tests included, is 30 minutes on eight cores and 200 CPU minutes, so that a
 two-core machine still lands within CI's 120 minutes.
 
-The sign-off run of commit 9f3883f (`.ci/run` on a clean clone with an empty
-HOME, eight cores, nothing else running) took 33 minutes 22 seconds of wall
-time and 205.7 CPU minutes (12,277 s user and 66 s system, `/usr/bin/time`),
-against 67 minutes 22 seconds and 489 CPU minutes for the run of 053a3b2 before
-it. Both figures are over the budget, by 11% and 3%. The CI run of c127457,
-whose change from 9f3883f lies in documents and a make target outside CI, gave
-every figure again to the digit and took 29 minutes 22 seconds and 188.7 CPU
-minutes (11,264 s user and 55 s system), within both budgets, with every
-ngspice run about 8% faster. The margin is smaller than the speed of this
-machine varies between runs, so ci_time_budget stays in signoff/pending. Of the wall time, set-up, tests, layout and the sc_array
-configuration took about 3 minutes, the gaubrel rows 1,752 s and its faults
-174 s. signoff started the benches in the order of the specification's rows
-(start-up, regulation, step, model, logic, flow, then our own rows), so the
-step and model runs began only as the regulation points ran out and the slow
-corner's step ended the rows about 12 minutes after the last start-up run.
+The sign-off run of commit bae54f7 (`.ci/run` on a clean clone with an empty
+HOME, eight cores, nothing else running) took 35 minutes 33 seconds of wall
+time and 222.5 CPU minutes (13,287 s user and 61 s system, `/usr/bin/time`),
+over both budgets, by 19% and 11%. That of 9f3883f took 33 minutes 22 seconds
+and 205.7 CPU minutes, and the same simulation run again as c127457 took 29
+minutes 22 seconds and 188.7 CPU minutes. The machine was slower in the run
+of bae54f7: its three start-up runs, whose decks did not change, took 11%,
+13% and 7% longer than in the run of 9f3883f. Scaled by that, the run of
+bae54f7 costs about the same CPU as that of 9f3883f. The regulation points
+now settle in one loop run each but repeat their short benches at every point
+(66 CPU s a point), and the model's transistor step is 36 to 47% shorter.
+ci_time_budget stays in signoff/pending.
 
-| Bench | Runs in the sign-off | Simulated per run | CPU, run of 9f3883f | CPU, run of 053a3b2 |
+Of the wall time, set-up, tests, layout and the sc_array configuration took
+about 2 minutes, the gaubrel rows 1,755 s and its faults 265 s. signoff starts
+the benches in the order of the specification's rows (start-up, regulation,
+step, model, then our own rows), so the step runs began only as the
+regulation points ran out, and the slow step ended the rows 11 minutes after
+the last start-up run.
+
+| Bench | Runs in the sign-off | Simulated per run | CPU, run of bae54f7 | CPU, run of 9f3883f |
 |---|---|---|---|---|
-| regulation | 32 points (12 nominal, 20 mismatch samples): 41 loop runs of 1.2 µs, 35 code benches of 0.2 µs, and per corner and sample 8 trip benches (two ramps), 16 array benches and 8 .noise runs | 1.28 loop runs a point | 6,584 s (110 min), the points' own cpu_s | 21,897 s (6.1 h) of analysis time, 4.5 runs a point |
-| startup | 3 | 8 µs at tt, 5.5 µs at slow, 6.5 µs at fast | 1,002, 852 and 760 s (44 min) | 0.91 h |
-| step | 3 | 3.5 to 4.5 µs, stopped once held | 493, 583 and 407 s (25 min) | 0.46 h |
-| model | 3 | block benches, then 2.5 µs of loop and the model | 53 to 56 s of block benches and 267 to 313 s of transistor step a corner (17 min) | 0.36 h |
-| model_range | 3 | block benches, 36 settled model runs and 3 VREF steps in Icarus | 101 to 109 s a corner | 115 to 117 s a corner |
-| faults | 3 in gaubrel, 1 in sc_array | model_range, clock_gate and logic again | 174 s and 5 s of checks (wall) | 221 s and 7 s |
-| flow, logic, clock_gate | 1, 1, 3 | OpenROAD at two library corners; 11 scenarios and the reset test; 240 ns | 120 s, 1 s and 2 to 3 s a corner | 101 s, 2 s and 3 s |
+| regulation | 32 points (12 nominal, 20 mismatch samples), each with its own trip, array, noise and code benches and 1.0 loop runs of 1.2 µs | as in Settled regulation | 6,902 s (115 min), the points' own cpu_s: trip benches 414 s, array 657 s, noise 274 s, code 774 s, loop 4,781 s | 6,584 s (110 min), 1.28 loop runs a point, the short benches shared by the points of a corner and sample |
+| startup | 3 | 8 µs at tt, 5.5 µs at slow, 6.5 µs at fast | 1,110, 963 and 813 s (48 min) | 1,002, 852 and 760 s (44 min) |
+| step | 3 | 3.5 to 4.5 µs, stopped once held | 487, 632 and 425 s (26 min) | 493, 583 and 407 s (25 min) |
+| model | 3 | block benches, then 1.4 to 1.6 µs of loop, stopped once the undershoot is past, and the model | 67 to 72 s of block benches and 173 to 227 s of transistor step a corner (12 min) | 53 to 56 s and 267 to 313 s (17 min) |
+| model_range | 3 | block benches, 36 settled model runs and 3 VREF steps in Icarus | 110 to 123 s a corner | 101 to 109 s a corner |
+| faults | 3 in gaubrel, 1 in sc_array | model_range, clock_gate and logic again | 265 s and 6 s of checks (wall) | 174 s and 5 s |
+| flow, logic, clock_gate | 1, 1, 3 | OpenROAD at two library corners; 11 scenarios and the reset test; 240 ns | 98 s, 1 s and 3 to 4 s a corner | 120 s, 1 s and 2 to 3 s |
 
 The start-up, step and model figures are the wall time of single-threaded runs
-on a loaded machine, close to their CPU time. The regulation bench fell from
-6.1 h to 110 minutes in three steps: its first run starts at the code and
-equilibrium predicted from the array at the corner and sample, so 23 of 32
-points settle in their first run (the nine that took two are at tt, where the
-code bench put the equilibrium 1.2 to 1.8 mV below the loop's); its trip points
-come from a short bench at 35 CPU s a sample instead of a 1.06 µs ramp of the
-whole loop; and the loop decks run with KLU, 1.15 times faster with every
-supply current within 0.01% (results/sim_settings.txt). KLU with
-`xtrtol=2`, 1.4 times faster, moved IVDD by 0.99% at slow, 0.2 mA and was not
-kept. The remaining time is in the three start-up runs (44 minutes), whose
-record cannot be cut, and in the step and model runs that start last. A
-machine with two cores takes about four times as long as this one.
+on a loaded machine, close to their CPU time. Levers measured and kept in this
+run:
+
+| Lever | Measured | Where |
+|---|---|---|
+| code bench mended, so every point settles in its first loop run | 1.28 to 1.0 loop runs a point | results/code_bench.txt, this run |
+| code bench runs its transient once, not twice | about half its CPU | doc/failures.rst, "Code bench simulated twice" |
+| trip points of both comparators in one run of 0.58 µs | 9 to 13 CPU s a point against 27 s a sample for two ramps | doc/settled_bench.rst |
+| KLU on the trip and array decks | 1.13 and 1.2 times faster, same trip points, one segment's conductance 0.3% off | doc/settled_bench.rst |
+| model's transistor step stopped once its undershoot is past | 36 to 47% of its CPU, undershoot within 0.0003 mV | this run against that of 9f3883f |
+
+The code bench's trtol=1, which it needs to match the loop, costs back part of
+what its single transient saves. KLU with `xtrtol=2` on the loop decks, 1.4
+times faster, moved IVDD by 0.99% at slow, 0.2 mA and is not used
+(results/sim_settings.txt). The remaining time is in the three start-up runs
+(48 minutes), whose record cannot be cut, in the 32 loop runs and in the step
+runs that start last. A machine with two cores takes about four times as long
+as this one.
 
 ## Pins
 
