@@ -358,10 +358,11 @@ Code bench simulated twice
    the code bench paid it, about half of its CPU at every point.
 
 Trip ramps finer than 0.5 mV a cycle at tt
-   The one-run trip bench at 0.25 and 0.1 mV a cycle stopped at tt, VIN
-   0.8 V, 0.2 mA with a time step too small at node vdd (0.25 mV at 452 ns,
-   neither comparator near its edge), and completed only on its rerun at a
-   relative tolerance of 1e-4, at about twice the CPU. At 0.5 mV a cycle the
+   The one-run trip bench at 0.25 and 0.1 mV a cycle (schematic comparators
+   and clock network) stopped at tt, VIN 0.8 V, 0.2 mA with a time step too
+   small at node vdd (0.25 mV at 452 ns, neither comparator near its edge),
+   and completed only on its rerun at a relative tolerance of 1e-4, at about
+   twice the CPU. At 0.5 mV a cycle the
    same point completed at the first try in 11 CPU s.
 
 Truncation tolerance of 2 with KLU

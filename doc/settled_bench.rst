@@ -125,5 +125,6 @@ Every point prints the CPU seconds of each part: ``cpu_trips_s``,
 ``cpu_array_s``, ``cpu_noise_s``, ``cpu_code_s`` and ``cpu_loop_s``, with their
 sum in ``cpu_s``. The trip and array decks run with KLU. On the trip deck it
 gave the same trip points, 1.13 times faster, and on the array deck it moved
-one segment's conductance by 0.3%, 1.2 times faster (tt, VIN 0.7 V, merged
-extraction, one run each).
+one segment's conductance by 0.3%, 1.2 times faster (one run each with and
+without KLU of the decks that the bench of ce6ab01 wrote at tt, VIN 0.7 V,
+1 mA, extracted array).

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -12,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import comparator_offset  # noqa: E402
+import decks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "blocks" / "comparator_noise.sp"
@@ -132,26 +132,10 @@ def mean_time_between_trips(probability, period=PERIOD):
 
 # deck and ngspice
 
-def inline(lines):
-    """Project includes written out, except the comparator cell, which the netlist brings."""
-    out = []
-    for line in lines:
-        line = line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-        match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and Path(match.group(1)) == COMPARATOR_CELL:
-            out.append(f"* {match.group(1)} comes from the netlist")
-        elif match and match.group(1).startswith(str(ROOT)):
-            out.append(f"* {match.group(1)}")
-            out.extend(inline(Path(match.group(1)).read_text().splitlines()))
-        else:
-            out.append(line)
-    return out
-
-
 def write_deck(folder, header, netlist):
     lines = DECK.read_text().splitlines()
     text = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
-    text += inline(lines[1:])
+    text += decks.inline(lines[1:], (COMPARATOR_CELL,))
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     (folder / "run.sp").write_text("\n".join(text) + "\n")

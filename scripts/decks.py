@@ -37,15 +37,18 @@ def deck_value(name, deck):
     return spice_number(match.group(1))
 
 
-def inline(lines):
-    """The project's own includes written out, so that a run folder holds its whole deck."""
+def inline(lines, netlisted=()):
+    """The project's own includes written out, so that a run folder holds its whole deck; the
+    files in netlisted are left to the cells netlist that signoff writes."""
     out = []
     for line in lines:
         line = line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
         match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and match.group(1).startswith(str(ROOT)):
+        if match and Path(match.group(1)) in netlisted:
+            out.append(f"* {match.group(1)} comes from the netlist")
+        elif match and match.group(1).startswith(str(ROOT)):
             out.append(f"* {match.group(1)}")
-            out.extend(inline(Path(match.group(1)).read_text().splitlines()))
+            out.extend(inline(Path(match.group(1)).read_text().splitlines(), netlisted))
         else:
             out.append(line)
     return out

@@ -100,7 +100,8 @@ own trip points. The samples' trip points (low / high, mV) are −20.63/+18.13,
 
 Every point, nominal and mismatch, settled in its first run (1.0 loop runs
 a point against 1.28 in the sign-off run of 9f3883f), because the code bench
-now gives the loop's equilibrium within 0.15 mV. Every nominal point held the
+now gives the loop's equilibrium within 0.15 mV at all twelve nominal points
+(`make code-check`, results/code_bench.txt, extracted array). Every nominal point held the
 same code as in that run, with its equilibrium within 0.01 mV. The trip points are the inner
 ends of the trip bench's 0.5 mV brackets, so they lie up to 0.5 mV inside the
 comparators' own (tt −20.13/+19.63 mV here against −20.40/+19.75 mV on the
@@ -348,8 +349,7 @@ the benches moved to real sources no longer matched the circuits. Rerun on the
 old benches, the circuits gave the figures of the new records within 1e-4, so
 the sources themselves moved the sizing figures by no more than that. Every
 trip point of the whole loop lies inside the trip bench's 0.5 mV bracket at
-tt, slow and fast, and the code bench gives the loop's equilibrium within
-0.15 mV at all twelve nominal points.
+tt, slow and fast.
 
 The fast-corner yield run (`make yield`, fast, VIN 0.8 V, 0.2 mA, 20 fixed-seed
 samples and the nominal run, approached from above and from below, one target
