@@ -415,7 +415,10 @@ of bae54f7: its three start-up runs, whose decks did not change, took 11%,
 bae54f7 costs about the same CPU as that of 9f3883f. The regulation points
 now settle in one loop run each but repeat their short benches at every point
 (66 CPU s a point), and the model's transistor step is 36 to 47% shorter.
-ci_time_budget stays in signoff/pending.
+The CI run of 2a1340d, whose change from bae54f7 folds the noise bench's deck
+writing into the shared module and touches documents, gave every figure
+again and took 33 minutes 56 seconds and 213.1 CPU minutes (12,726 s user and
+59 s system). ci_time_budget stays in signoff/pending.
 
 Of the wall time, set-up, tests, layout and the sc_array configuration took
 about 2 minutes, the gaubrel rows 1,755 s and its faults 265 s. signoff starts
