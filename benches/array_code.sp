@@ -39,6 +39,7 @@ XWCK clk 0 cparasitic c=40f
 XCKI clkb clk vdd 0 sg13g2_inv_2
 XWCKB clkb 0 cparasitic c=30f
 XBCK clk_cnt clk vdd 0 sg13g2_buf_1
+XWCKC clk_cnt 0 cparasitic c=5.3f
 
 * the code's enables through the code inverters, held from the start
 VEN0 code_n0 0 {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))}
@@ -71,6 +72,35 @@ XNG3 gclk3 pa3 pb3 na3 nb3 vin vdd vout 0 nol_gen weight=8
 XNG4 gclk4 pa4 pb4 na4 nb4 vin vdd vout 0 nol_gen weight=16
 XNG5 gclk5 pa5 pb5 na5 nb5 vin vdd vout 0 nol_gen weight=32
 XNG6 gclk6 pa6 pb6 na6 nb6 vin vdd vout 0 nol_gen weight=64
+* generator-to-array lines, as in the top level (15 um of Metal2 each)
+XWPA0 pa0 0 cparasitic c=2.7f
+XWPB0 pb0 0 cparasitic c=2.7f
+XWNA0 na0 0 cparasitic c=2.7f
+XWNB0 nb0 0 cparasitic c=2.7f
+XWPA1 pa1 0 cparasitic c=2.7f
+XWPB1 pb1 0 cparasitic c=2.7f
+XWNA1 na1 0 cparasitic c=2.7f
+XWNB1 nb1 0 cparasitic c=2.7f
+XWPA2 pa2 0 cparasitic c=2.7f
+XWPB2 pb2 0 cparasitic c=2.7f
+XWNA2 na2 0 cparasitic c=2.7f
+XWNB2 nb2 0 cparasitic c=2.7f
+XWPA3 pa3 0 cparasitic c=2.7f
+XWPB3 pb3 0 cparasitic c=2.7f
+XWNA3 na3 0 cparasitic c=2.7f
+XWNB3 nb3 0 cparasitic c=2.7f
+XWPA4 pa4 0 cparasitic c=2.7f
+XWPB4 pb4 0 cparasitic c=2.7f
+XWNA4 na4 0 cparasitic c=2.7f
+XWNB4 nb4 0 cparasitic c=2.7f
+XWPA5 pa5 0 cparasitic c=2.7f
+XWPB5 pb5 0 cparasitic c=2.7f
+XWNA5 na5 0 cparasitic c=2.7f
+XWNB5 nb5 0 cparasitic c=2.7f
+XWPA6 pa6 0 cparasitic c=2.7f
+XWPB6 pb6 0 cparasitic c=2.7f
+XWNA6 na6 0 cparasitic c=2.7f
+XWNB6 nb6 0 cparasitic c=2.7f
 XARR vin vout vdd 0
 + pa0 pb0 na0 nb0 pa1 pb1 na1 nb1 pa2 pb2 na2 nb2 pa3 pb3 na3 nb3
 + pa4 pb4 na4 nb4 pa5 pb5 na5 nb5 pa6 pb6 na6 nb6 sc_array

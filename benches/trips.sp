@@ -37,6 +37,7 @@ XWCK clk_buffered 0 cparasitic c=40f
 XCKI clkb clk_buffered vdd 0 sg13g2_inv_2
 XWCKB clkb 0 cparasitic c=30f
 XBCK clk_cnt clk_buffered vdd 0 sg13g2_buf_1
+XWCKC clk_cnt 0 cparasitic c=5.3f
 
 * the seven clock gates, held off as at code 0
 VCODEN code_n_source 0 {vdd}
@@ -62,6 +63,8 @@ XWSENSEH vout_high 0 cparasitic c=20f
 XWSENSEL vout_low 0 cparasitic c=20f
 XBAB above_cnt above vdd 0 sg13g2_buf_1
 XBBE below_cnt below vdd 0 sg13g2_buf_1
+XWABC above_cnt 0 cparasitic c=5.6f
+XWBEC below_cnt 0 cparasitic c=6.1f
 
 .meas tran bench_vdd param='vdd'
 .save v(vout_high) v(vout_low) v(clk) v(above) v(below)

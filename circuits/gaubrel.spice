@@ -1,4 +1,9 @@
 * Gaubrel top level
+
+* Wire loads at 0.18 fF/um of Metal2 (nol_gen.spice), with the lengths of the
+* compact floor plan: the control blocks in a strip about 20 um wide along the
+* array's left side, each phase generator beside the rows of its segment. The
+* clock, its inverse and the sense line keep their earlier 0.1 fF/um estimates.
 .subckt gaubrel VIN VDD VSS VOUT VREFH VREFL CLK RESET_N
 + PRESET0 PRESET1 PRESET2 PRESET3 PRESET4 PRESET5 PRESET6
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
@@ -18,6 +23,11 @@ XWSENSE VOUT VSS cparasitic c=20f             $ sense line from the array edge t
 XBCK clk_cnt clk VDD VSS sg13g2_buf_1  $ smallest buffer, it only feeds the bridge
 XBAB above_cnt above VDD VSS sg13g2_buf_1  $ one flip-flop input of load on the latch
 XBBE below_cnt below VDD VSS sg13g2_buf_1  $ as XBAB
+* routed counter's pin loads: the cell input from the typical Liberty and the
+* pin's wire from the routed SPEF (make flow)
+XWCKC clk_cnt VSS cparasitic c=5.3f  $ CLK drives one sg13g2_inv_1 A (2.87 fF) through 2.46 fF of routed wire
+XWABC above_cnt VSS cparasitic c=5.6f  $ ABOVE drives one sg13g2_buf_1 A (2.26 fF) through 3.34 fF of routed wire
+XWBEC below_cnt VSS cparasitic c=6.1f  $ BELOW drives one sg13g2_buf_1 A (2.26 fF) through 3.80 fF of routed wire
 
 * counter, simulated by Verilator through d_cosim, vectors most significant bit first
 AIN [PRESET6 PRESET5 PRESET4 PRESET3 PRESET2 PRESET1 PRESET0 below_cnt above_cnt RESET_N clk_cnt]
@@ -28,7 +38,7 @@ AOUT [d_cken ~d_c6 ~d_c5 ~d_c4 ~d_c3 ~d_c2 ~d_c1 ~d_c0]
 + [cken code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0] gaubrel_to_analog
 
 * counter outputs: the code pins and the clock gate enables
-XIC0 CODE0 code_n0 VDD VSS sg13g2_inv_1  $ a clock gate and the pin, about 15 fF
+XIC0 CODE0 code_n0 VDD VSS sg13g2_inv_1  $ a clock gate's enable (7 to 12 fF with its latch open) and the pin, about 20 fF
 XIC1 CODE1 code_n1 VDD VSS sg13g2_inv_1  $ as XIC0
 XIC2 CODE2 code_n2 VDD VSS sg13g2_inv_1  $ as XIC0
 XIC3 CODE3 code_n3 VDD VSS sg13g2_inv_1  $ as XIC0
@@ -53,6 +63,36 @@ XNG3 gclk3 pa3 pb3 na3 nb3 VIN VDD VOUT VSS nol_gen weight=8
 XNG4 gclk4 pa4 pb4 na4 nb4 VIN VDD VOUT VSS nol_gen weight=16
 XNG5 gclk5 pa5 pb5 na5 nb5 VIN VDD VOUT VSS nol_gen weight=32
 XNG6 gclk6 pa6 pb6 na6 nb6 VIN VDD VOUT VSS nol_gen weight=64
+
+* generator outputs to their trunks in the array's left column, 15 um of Metal2 each
+XWPA0 pa0 VSS cparasitic c=2.7f  $ 15 um of Metal2 from generator 0 to its trunk
+XWPB0 pb0 VSS cparasitic c=2.7f  $ as pa0
+XWNA0 na0 VSS cparasitic c=2.7f  $ as pa0
+XWNB0 nb0 VSS cparasitic c=2.7f  $ as pa0
+XWPA1 pa1 VSS cparasitic c=2.7f  $ as pa0
+XWPB1 pb1 VSS cparasitic c=2.7f  $ as pa0
+XWNA1 na1 VSS cparasitic c=2.7f  $ as pa0
+XWNB1 nb1 VSS cparasitic c=2.7f  $ as pa0
+XWPA2 pa2 VSS cparasitic c=2.7f  $ as pa0
+XWPB2 pb2 VSS cparasitic c=2.7f  $ as pa0
+XWNA2 na2 VSS cparasitic c=2.7f  $ as pa0
+XWNB2 nb2 VSS cparasitic c=2.7f  $ as pa0
+XWPA3 pa3 VSS cparasitic c=2.7f  $ as pa0
+XWPB3 pb3 VSS cparasitic c=2.7f  $ as pa0
+XWNA3 na3 VSS cparasitic c=2.7f  $ as pa0
+XWNB3 nb3 VSS cparasitic c=2.7f  $ as pa0
+XWPA4 pa4 VSS cparasitic c=2.7f  $ as pa0
+XWPB4 pb4 VSS cparasitic c=2.7f  $ as pa0
+XWNA4 na4 VSS cparasitic c=2.7f  $ as pa0
+XWNB4 nb4 VSS cparasitic c=2.7f  $ as pa0
+XWPA5 pa5 VSS cparasitic c=2.7f  $ as pa0
+XWPB5 pb5 VSS cparasitic c=2.7f  $ as pa0
+XWNA5 na5 VSS cparasitic c=2.7f  $ as pa0
+XWNB5 nb5 VSS cparasitic c=2.7f  $ as pa0
+XWPA6 pa6 VSS cparasitic c=2.7f  $ as pa0
+XWPB6 pb6 VSS cparasitic c=2.7f  $ as pa0
+XWNA6 na6 VSS cparasitic c=2.7f  $ as pa0
+XWNB6 nb6 VSS cparasitic c=2.7f  $ as pa0
 
 * switched-capacitor array
 XARR VIN VOUT VDD VSS

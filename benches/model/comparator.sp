@@ -25,11 +25,14 @@ RREFL refl_source refl 5k
 RSIGH sigh_source sigh 1
 RSIGL sigl_source sigl 1
 
-* as in the top level, each flag loaded by the counter's input buffer
+* as in the top level, each flag loaded by the counter's input buffer and the
+* buffer by the routed counter's pin
 XCMPH sigh refh clk above above_n vdd 0 window_comparator
 XCMPL sigl refl clk inside_low below vdd 0 window_comparator
 XBAB above_cnt above vdd 0 sg13g2_buf_1
 XBBE below_cnt below vdd 0 sg13g2_buf_1
+XWABC above_cnt 0 cparasitic c=5.6f
+XWBEC below_cnt 0 cparasitic c=6.1f
 .ic v(above)=0 v(above_n)={vdd} v(inside_low)={vdd} v(below)=0
 
 .save v(clk_pin) v(clk) v(sigh) v(sigl) v(above_cnt) v(below_cnt) i(vvdd)
