@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the corner crossings, judged against its budget."""
+"""Each block's shortest bench at the corner crossings, judged against its budget, and the settled
+regulation bench at the crossings that no locked corner covers."""
 
 import argparse
 import re
@@ -9,6 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import regulation_crossings  # noqa: E402
+from loopmeas import MeasureError  # noqa: E402
+
 FIGURE = re.compile(r"^(\S+) ([a-z_0-9]+) *= *([-+0-9.eE]+)\s*$")
 CORNER = re.compile(r"^\s+([a-z_0-9]+)\s+\{([^}]*)\}", re.MULTILINE)
 
@@ -23,6 +28,49 @@ KEY = {"unit_transfer": "settle_048", "unit_current": "step_mv_body_vout_wn_{wn}
        "segment_overlap": "gap_min_ps", "clock_gate": "held_pulse_ns"}
 # decks with no budget of their own, only recorded
 RECORDED = {"comparator_offset"}
+
+
+# record sections, one for each make target
+HEADER = "# Corner crossings, run outside CI. Each make target rewrites only its own '## ' section of this file."
+SECTIONS = {"blocks": "## Block benches (make crossings)",
+            "regulation": "## Settled regulation (make crossings-regulation)"}
+
+
+def sections(text):
+    """The record's sections as {title line: body lines}, in file order."""
+    found = {}
+    title = None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            if line in found:
+                raise ValueError(f"section {line!r} appears twice")
+            title = line
+            found[title] = []
+        elif title is not None:
+            found[title].append(line)
+        elif line.strip() and line != HEADER:
+            # a line here would belong to no target and be lost on the next write
+            raise ValueError(f"line outside every section: {line[:60]}")
+    for body in found.values():
+        while body and not body[-1].strip():
+            body.pop()
+    return found
+
+
+def readable(path):
+    if Path(path).is_file():
+        sections(Path(path).read_text())
+
+
+def write_section(path, title, lines):
+    """Replaces one section of the record (or adds it at the end) and keeps every other one."""
+    path = Path(path)
+    found = sections(path.read_text()) if path.is_file() else {}
+    found[title] = list(lines)
+    text = [HEADER]
+    for name, body in found.items():
+        text += ["", name, *body]
+    path.write_text("\n".join(text) + "\n")
 
 
 def switch_width_um():
@@ -108,12 +156,22 @@ def run(deck, corner, build):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", nargs="?", choices=tuple(SECTIONS), default="blocks")
     parser.add_argument("--out", type=Path, default=ROOT / "results/crossings.txt")
-    parser.add_argument("--build", type=Path, default=ROOT / "build/crossings")
+    parser.add_argument("--build", type=Path)
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--corners", nargs="+")
     parser.add_argument("--decks", nargs="+", default=DECKS)
     args = parser.parse_args(argv)
+    if args.bench == "regulation":
+        return regulation(args)
+    args.build = args.build or ROOT / "build/crossings"
+    args.corners = args.corners or CORNERS
+    try:
+        readable(args.out)
+    except ValueError as error:
+        print(f"crossings: {args.out}: {error}", file=sys.stderr)
+        return 1
 
     known = corner_table()
     unknown = [c for c in args.corners if c not in known]
@@ -159,9 +217,27 @@ def main(argv=None):
                                                  for deck, w in zip(args.decks, widths)))
     lines += missed if missed else ["# Every budget met at every crossing."]
     status = 1 if missed else 0
-    args.out.write_text("\n".join(lines) + "\n")
+    try:
+        write_section(args.out, SECTIONS["blocks"], lines)
+    except ValueError as error:
+        print(f"crossings: {args.out}: {error}", file=sys.stderr)
+        return 1
     print("\n".join(lines))
     return status
+
+
+def regulation(args):
+    names = args.corners or list(regulation_crossings.CROSSINGS)
+    build = args.build or ROOT / "build/crossings_regulation"
+    try:
+        readable(args.out)
+        lines = regulation_crossings.record(names, build, args.jobs)
+        write_section(args.out, SECTIONS["regulation"], lines)
+    except (MeasureError, ValueError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 if __name__ == "__main__":

@@ -682,9 +682,12 @@ def main():
         goes_on = False
         while True:
             folder = work / f"run{runs}"
-            write_deck(folder, header, netlist, params(iload=iload, preset_given=preset, vstart=vstart,
-                                                       trecord=CONTINUE_SECONDS if goes_on else RUN_SECONDS))
-            table, settings = timed("loop", lambda: simulate(folder))
+            values = params(iload=iload, preset_given=preset, vstart=vstart,
+                            trecord=CONTINUE_SECONDS if goes_on else RUN_SECONDS)
+            # The whole loop can stop on a time step too small (seen at ss, 0 C,
+            # VDD 1.32 V), so its runs are mended like the short benches.
+            table, settings = timed("loop", lambda: decks.mended(
+                folder, lambda extra: write_deck(folder, header, netlist, values, extra), lambda: simulate(folder)))
             record = summarize(table, settings, preset, fit)
             runs += 1
             decision = decide(record, trips, previous, restarts, runs, towards)

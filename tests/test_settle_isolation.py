@@ -200,3 +200,24 @@ def test_a_point_fails_when_its_trip_bench_fails(point, capsys, monkeypatch):
     monkeypatch.setattr(settle, "simulate", broken)
     assert settle.main() == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_a_loop_run_stopped_on_a_time_step_is_mended(point, capsys, monkeypatch):
+    root, here = point
+    stopped = []
+
+    def stops_once(folder):
+        folder = Path(folder)
+        text = (folder / "run.sp").read_text()
+        if folder.name == "run0" and not stopped:
+            stopped.append(".options reltol=1e-4" in text)
+            (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.175e-06\n")
+            raise settle.MeasureError(f"ngspice failed in {folder}, see run.log")
+        if folder.name == "run0":
+            assert ".options reltol=1e-4" in text
+        return simulate(folder)
+
+    monkeypatch.setattr(settle, "simulate", stops_once)
+    assert settle.main() == 0
+    assert stopped == [False]
+    assert "run0 stopped on a time step too small" in capsys.readouterr().err
