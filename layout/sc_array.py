@@ -447,9 +447,18 @@ def picture(gds, png):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    # cuts and the MIM's via field hidden, which only add noise at this scale
+    hidden = {(6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (129, 0), (133, 0)}
+    layer = view.begin_layers()
+    while not layer.at_end():
+        props = layer.current()
+        if (props.source_layer, props.source_datatype) in hidden:
+            props.visible = False
+            view.set_layer_properties(layer, props)
+        layer.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 500, 900)
+    view.save_image(str(png), 340, 640)
 
 
 if __name__ == "__main__":
