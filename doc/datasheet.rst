@@ -16,9 +16,14 @@ remains.
 Every figure below names its source. "Extracted" means the loop with the drawn
 array from Magic's extraction and the comparators, phase generators and clock
 gates from their schematics, simulated in ngspice with the counter in
-Verilator. The comparators' schematic carries estimated wire loads. Those of
-the phase generators and clock gates carry none yet, and neither do the lines
-from the phase generators to the array. "Model" means the real-number SystemVerilog model
+Verilator. The schematics of the comparators, phase generators and clock gates
+carry estimated wire loads, and so do the lines from the phase generators to
+the array, while the counter's input pins carry the routed counter's pin
+loads. The sign-off run of commit bae54f7, the source of the figures below,
+predates all of these loads but the comparators' (design review DR-18). One
+run each with them gives an efficiency of 85.56 % at slow, VIN 0.7 V, 1 mA
+(86.31 % without) and a quiescent current of 56.3 µA at tt, VIN 0.8 V,
+0.2 mA (52.8 µA without). "Model" means the real-number SystemVerilog model
 in Icarus, whose figures come from block benches run at the same corner.
 Unless stated otherwise the run is the sign-off run of commit bae54f7
 (``signoff run signoff/gaubrel.toml`` from ``.ci/run`` on a clean clone), in
@@ -271,13 +276,23 @@ Layout
 ------
 
 The array is drawn from the kit's device cells by a short KLayout script
-(``make layout``): 128 unit sites in a 16 by 8 grid with a ring of dummies,
-each segment's units placed symmetrically about the centre, the VOUT switches
-in an isolated p-well tied to VOUT. It covers 350 by 454 µm, most of it the
-gate-line channel beside each row, against the 0.06 mm² planned for the whole
-macro. It is clean in KLayout's DRC and matches its schematic in netgen
-(``signoff run signoff/sc_array.toml``). The comparators, phase generators,
-clock gates and counter are not drawn yet.
+(``make layout``): 128 unit sites in 8 columns and 16 rows with a ring of
+dummy capacitors. Each unit's four switches and the lines of its row lie under
+its own capacitor, at 14.72 by 16.2 µm a site, and the VOUT switches sit in an
+isolated p-well tied to VOUT. The three large segments fill whole rows, and
+the four small ones share the two centre rows, whose line bands meet because
+the lower row is turned over. Every segment but the single unit is its own
+image through the array's centre. The array covers 146.6 by 292.2 µm (42,835
+µm², ``signoff run signoff/sc_array.toml``), clean in KLayout's DRC and
+matched to its schematic in netgen. Its 28 gate lines carry 2.43 pF of wiring,
+43% of the first drawn array's 5.70 pF (``make array-wiring``,
+results/array_wiring.txt, both extracted).
+
+With the two comparators' reference capacitors (2 × 8 pF of MIM, about
+0.011 mm²) and the control blocks in a strip about 20 µm wide along the
+array's left side (about 0.006 mm², estimated), the macro comes to about
+0.060 mm². The comparators, phase generators, clock gates and counter are not
+drawn yet.
 
 .. image:: sc_array_layout.png
    :alt: layout of the switched-capacitor array
@@ -306,9 +321,12 @@ Not simulated:
   30 µs approach to 0.2 mA from both sides is recorded at tt alone, on the
   schematic array (``make approach``, results/approach_tt.txt).
 - Layout of the comparators, phase generators, clock gates and counter, and
-  their extraction. Only the comparators' schematic carries estimated wire
-  loads, so the phase generators' and clock gates' wiring is missing from
-  the efficiency and quiescent figures.
+  their extraction. Their wiring is simulated only as estimated wire loads
+  on their schematics. Those of the phase generators, the clock gates and
+  the lines to the array take lengths from the compact floor plan at
+  0.18 fF/um, from the kit's Magic extraction rules, and the sign-off run's
+  efficiency and quiescent figures leave them out (see the start of this
+  datasheet).
 - The isolated p-well's diodes and ties, which LVS does not compare (signoff
   refuses the kit's isolbox in a schematic). ``make layout-wells`` traces them
   in its place.

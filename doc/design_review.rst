@@ -273,20 +273,30 @@ circuits. AR marks a row found in the plan of a later stage.
        about 85 uA at 1 mA, and efficiency at slow, VIN 0.7 V, 1 mA is
        86.09%, 1.09 points inside the row.
      - high
-     - Not fixed yet. The compact array (switches and lines under each
-       capacitor, dummies as capacitors only, lines per row only for the
-       segments in it) is the next stage.
-     - array_area_budget in signoff/pending; sc_array.area_um2 and the
-       efficiency row of every sign-off run.
+     - The compact array: each unit's switches and its row's lines under
+       its own capacitor at 14.72 by 16.2 um a site, dummies as capacitors
+       only, whole rows for the three large segments and one shared band for
+       the two centre rows. It covers 146.6 by 292.2 um (42,835 um²), and
+       its 28 gate lines carry 2.43 pF, 43% of the first drawn array's
+       5.70 pF (both extracted). Efficiency at slow, VIN 0.7 V, 1 mA is
+       88.04% with the wire loads of DR-18 (one regulation run, extracted).
+     - sc_array.area_um2 of the sc_array configuration, ``make array-wiring``
+       (results/array_wiring.txt) and the efficiency row of every sign-off
+       run.
    * - DR-18
      - The phase generators and clock gates carry no estimated wire loads,
        and the lines from the phase generators to the array are in no
        netlist. About 70 nets switch from VDD every cycle at 1 mA, about
        9.5 uA, two thirds of the efficiency margin at slow.
      - high
-     - Not fixed yet, with the compact array. The datasheet now says that
-       these two schematics carry no wire loads.
-     - wire_loads in signoff/pending.
+     - Estimated wire loads at 0.18 fF/um (the kit's Magic extraction
+       rules) on every net of the phase generator and the clock gate, with
+       the driver nets growing with the weight, 15 um of Metal2 on each of
+       the 28 lines from the generators to the array, and the routed
+       counter's pin loads on its input buffers. On the first drawn array
+       they cost 10.2 uA at slow, VIN 0.7 V, 1 mA (efficiency 86.31 to
+       85.56%, one run each, extracted array).
+     - The efficiency and quiescent rows of every sign-off run.
    * - DR-19
      - The settled bench took its trip points from a ramp of 0.5 mV a cycle
        and accepted an equilibrium up to 1 mV past a trip point. Synthetic
@@ -482,11 +492,16 @@ landed circuits and their records.
        6 at tt), so the code's current steps by +6.2 uA from code 63 to 64
        at tt and by -3.6 uA at fast, where it is not monotonic.
      - high
-     - Not fixed yet. The compact array makes the conductance and the
-       offset current per unit equal across the segments.
-     - The compact array's stage: each segment's per-unit slope and
-       intercept at tt, slow and fast, and the code bench monotonic at every
-       major carry.
+     - The compact array of DR-17. The three large segments fill whole rows,
+       the smallest nearest the centre, so that their trunks come to the
+       same length per unit, and the four small ones share one line band
+       with their plates joined there. The NA and NB lines, whose charge
+       returns into VOUT, carry 7.4 to 8.9 fF a unit in segments 3 to 6 and
+       16 to 25 fF in segments 0 to 2 (extracted). Each segment's current
+       per unit at VOUT 0.5 V lies within 3.7% of the others at tt, slow and
+       fast, and the code's current rises at every major carry, by at least
+       15.1, 7.0 and 14.7 uA at VIN 0.8 V (extracted).
+     - ``make segments`` (results/segments.txt).
    * - AR-10
      - The adaptive clock's mode step on today's array: code 11 at tt, VIN
        0.8 V, 0.2 mA on twice the units at half the rate moves the held
@@ -499,3 +514,47 @@ landed circuits and their records.
      - The adaptive clock's stage, not built yet: the shift at a mode step
        printed at every corner and a run near the low trip point that
        returns to m = 0 once and then holds.
+
+Fifth round: the compact array at review
+----------------------------------------
+
+The compact array's extraction and its per-segment record were read as at a
+design review, with the adaptive clock's mode step worked from the recorded
+per-unit lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 34 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-26
+     - A mode step of the adaptive clock moves the held output by up to
+       -2.64 mV (slow, VIN 0.7 V, code 21 on 84 units at a quarter of the
+       rate) and -1.83 mV (fast, VIN 0.8 V, code 11 on 44), against the
+       1 mV it plans (``make segments``, extracted). Segments 0 to 2 deliver
+       1.4 to 3.7% more current per unit at VOUT 0.5 V at tt and fast,
+       because their lines' fixed lengths are shared by few units. At slow
+       the phase generators' on-time grows with their stage: on the
+       schematic array the conductance per unit rises from 63.8 uS in
+       segment 3 to 66.8 uS in segment 6 (sc_array bench, schematic).
+     - medium
+     - Not fixed in this stage, because the adaptive clock changes the
+       phase generators. Exploratory runs of the sc_array bench on the
+       schematic with the generator's stack and pre-driver devices resized
+       by stage reached a spread of 1.4 to 1.8% at slow. No change was kept.
+     - The adaptive clock's stage: the shift at a mode step at every corner.
+   * - DR-27
+     - The weight-1 phase generator's least dead time at fast is 91.8 ps on
+       the schematic without wire loads, under the 100 ps that the locked
+       row dead_time asks of the drawn generators. With the estimated wire
+       loads of DR-18 it is 112.8 ps (segment_overlap deck with weight 1,
+       schematic).
+     - medium
+     - None yet. The drawn generators are judged on their extraction, with
+       every weight driving its own segment (AR-7).
+     - The row dead_time of the nol_gen configuration, not built yet
+       (signoff/pending).

@@ -431,3 +431,44 @@ Merged netlist fed back into the extraction
    With extracted set, signoff extract wrote the project's merged netlist back
    out and the merge script refused it ("already has m=212"). make
    array-extracted blanks it with -D merged=.
+
+Compact array
+-------------
+
+Trunk of a segment in one row
+   Segment 0 sits in one row, so its gate and plate trunks were a single via
+   landing, under the Metal3 area of 0.144 um² (M3.d). Every trunk now runs
+   0.5 um past its lowest line.
+
+Plate lines under other segments' plates
+   The first compact draft ran each row's plate lines on Metal4 to trunks at
+   the right edge, under the Metal5 plates of the other segments in that row.
+   Segments 1 and 2, whose units sat far from the trunks, carried about 20 fF
+   a plate a unit to other plates against 2 fF for segment 6, and their
+   conductance per unit at tt was 60.5 and 60.2 uS against 55.0 to 55.5 uS for
+   segments 3 to 6 (sc_array bench, extracted). Removing groups of capacitors
+   from the merged extraction found the larger cause. Without the gate lines'
+   capacitors the segments gave 53.3 to 55.2 uS, and without the plates'
+   53.0 to 56.9 uS. The NA and NB lines swing between VDD and VOUT, and their
+   drivers return the line's charge into VOUT, so every femtofarad of their
+   wiring adds f·(VDD − VOUT) of current into VOUT and a slope of f. A unit
+   of a small segment in a shared row carried up to 73 fF of NA and NB line.
+   The two centre rows now share one line band (the lower row is turned
+   over), the small segments' plates are joined there without trunks, and the
+   three large segments fill whole rows with the smallest nearest the centre,
+   so their trunks come to the same length per unit. Segments 3 to 6 now
+   carry 7.4 to 8.9 fF of NA and NB line a unit and their conductance per unit
+   at tt lies within 0.3% (make segments).
+
+Top-plate strap beside the turned row
+   Dummies in the turned row were first mirrored in y only, which left their
+   TopMetal1 strap 1.56 um from the next unit's, turned by 180 degrees
+   (TM1.b). They now turn with the units. The rails' TopVia2 cuts then sat
+   0.16 um inside the turned plates (TV2.c) and are now placed about each
+   plate's centre.
+
+Dummy island without a landing
+   A dummy's island kept the unit's Via4, which found no Metal4 below it
+   (V4.c1), and the first Metal5 join to the plate left a 0.15 um notch
+   (M5.b). The island now joins its own bottom plate in Metal5 and carries no
+   Via4.

@@ -331,18 +331,21 @@ supply and VOUT of the unit benches through 0.5 Ω.
 
 | Target | Record | What it holds |
 |---|---|---|
-| `make array-transfer` | unit_transfer.txt | one-unit transfer at the corners and crossings, 1.010 at slow and VOUT 0.48 V |
-| `make array-current` | unit_current.txt | unit current and code step (17.71 µA and 27.6 mV at fast), switch sizing at slow, loss per unit (0.69 µA at weight 64) |
+| `make array-transfer` | unit_transfer.txt | one-unit transfer at the corners and crossings, 1.007 at slow and VOUT 0.48 V |
+| `make array-current` | unit_current.txt | unit current and code step (17.80 µA and 27.8 mV at fast), switch sizing at slow, loss per unit (0.78 µA at weight 64) |
 | `make clock-gate` | clock_gate.txt | the gate's pulses and its output while gated off |
 | `make comparator` | comparator.txt | decision time, kickback and offset at tt, slow and fast with 30 fixed seeds (offset σ 1.06, 0.73 and 1.67 mV) |
 | `make comparator-noise` | comparator_noise.txt | decision noise from .noise (Comparator noise, above) |
 | `make crossings` | crossings.txt | every block's shortest bench at the crossings of the specification's ranges, all budgets met |
+| `make crossings-regulation` | crossings.txt | the settled regulation bench at VIN 0.7 V and 1 mA at ss, 0 °C and ff, 70 °C, both with cap bcs and VDD 1.32 V, extracted array: efficiency 87.30 and 86.77% |
 | `make study` | loop_study.txt | the control-law study on difference equations |
 | `make approach` | approach_tt.txt | the 30 µs light-load approach on transistors |
 | `make sim-settings` | sim_settings.txt | the loop decks with KLU and with KLU and xtrtol=2 against the baseline, extracted array |
 | `make trip-check` | trip_points.txt | the short trip bench against a 0.1 mV ramp of the whole loop, extracted array |
 | `make code-check` | code_bench.txt | the code bench's equilibrium against the loop's first run at the twelve nominal points, extracted array |
 | `make noise-trip` | noise_trip.txt | a settled run with each comparator's noise at its input, extracted array |
+| `make segments` | segments.txt | each segment's conductance and offset current per unit at tt, slow and fast, the code's current at the major carries and the held output's shift at a mode step, extracted array |
+| `make array-wiring` | array_wiring.txt | the wiring of the 28 gate lines and of each segment's plates, the first drawn array beside this one, extracted |
 
 The records of `make array-transfer` and `make array-current` committed before
 the benches moved to real sources no longer matched the circuits. Rerun on the
@@ -481,7 +484,7 @@ as this one.
 | model/ | the real-number regulator model and its testbench (Icarus) |
 | flow/ | the counter's OpenROAD flow: configuration, SDC and the script that runs it |
 | benches/ | the loop benches (startup, regulation, step), the settled bench's trip and array-code decks, the array's own bench, the model's decks in benches/model, the counter's testbenches in benches/logic and block benches in benches/blocks |
-| scripts/ | measurement scripts, the settled-regulation driver, the comparator noise estimate, the model, logic and flow benches, the simulator-settings comparison, the extraction merge, the well check, the loop study, the datasheet generator, the block-bench runners |
+| scripts/ | measurement scripts, the settled-regulation driver, the comparator noise estimate, the model, logic and flow benches, the simulator-settings comparison, the extraction merge, the well check, the array's segment and wiring records, the loop study, the datasheet generator, the block-bench and crossing runners |
 | signoff/ | the locked limits, the two sign-off configurations and the pending list |
 | results/ | recorded block-bench and study results, each naming its generator |
 | doc/ | the datasheet with its generated tables and plots, the design review and the design failures |
