@@ -19,15 +19,11 @@ gates from their schematics, simulated in ngspice with the counter in
 Verilator. The schematics of the comparators, phase generators and clock gates
 carry estimated wire loads, and so do the lines from the phase generators to
 the array, while the counter's input pins carry the routed counter's pin
-loads. The sign-off run of commit bae54f7, the source of the figures below,
-predates all of these loads but the comparators' (design review DR-18). One
-run each with them gives an efficiency of 85.56 % at slow, VIN 0.7 V, 1 mA
-(86.31 % without) and a quiescent current of 56.3 µA at tt, VIN 0.8 V,
-0.2 mA (52.8 µA without). "Model" means the real-number SystemVerilog model
-in Icarus, whose figures come from block benches run at the same corner.
-Unless stated otherwise the run is the sign-off run of commit bae54f7
-(``signoff run signoff/gaubrel.toml`` from ``.ci/run`` on a clean clone), in
-which every row of the specification was met.
+loads. "Model" means the real-number SystemVerilog model in Icarus, whose
+figures come from block benches run at the same corner. Unless stated
+otherwise the run is the sign-off run of commit cceaae4 (``signoff run
+signoff/gaubrel.toml`` from ``.ci/run`` on a clean clone), in which every row
+of the specification was met.
 
 Pins
 ----
@@ -152,7 +148,8 @@ is the window half-width plus the comparator offset plus half the ripple,
 seeds, schematic, ``make comparator``) that is 26 mV, within the 30 mV of the
 specification. The fast-corner yield run (``make yield-above`` and ``make
 yield-below``, 20 fixed-seed samples and the nominal run at VIN 0.8 V and
-0.2 mA, extracted) settled every run at code 10, the only code inside the window
+0.2 mA, the first drawn array's extraction with the circuits of commit
+b1ebc2e) settled every run at code 10, the only code inside the window
 there, with errors of 4.36 to 6.00 mV from both sides.
 
 Comparator noise
@@ -166,13 +163,15 @@ integration time T_int from a transient of the comparator. σ is 0.33 mV at
 tt, 0.30 mV at slow and 0.37 mV at fast for either comparator. Every
 regulation point prints its margin to each trip point in units of σ, taken
 to trip points that lie up to 0.5 mV inside the comparator's own. In the
-sign-off run the nominal points hold 4.4 to 59 σ from the nearer trip point,
-rarer than one noise trip in 4 ms, and three of the twenty mismatch samples
-at tt, 1 mA hold 2.4 to 3.2 σ, about one trip in 2.5 to 27 µs. A trip counts
+sign-off run the nominal points hold 3.2 to 51 σ from the nearer trip point
+but one. At fast, VIN 0.7 V, 0.2 mA code 17 holds 0.16 mV (0.83 σ) inside the
+high trip point, where noise trips the comparator about every 100 ns, so in
+silicon that point will count one step down and hold the code below. Three
+of the twenty mismatch samples at tt, 1 mA hold 2.4 to 3.4 σ. A trip counts
 one step towards the window's centre. A transient with noise sources of that
-σ at the comparator inputs (``make noise-trip``, extracted array) shows this
-at tt, VIN 0.7 V, 1 mA: code 92, 0.2 mV inside its trip point, tripped once
-and code 91 then held at 6.4 σ.
+σ at the comparator inputs (``make noise-trip``, extracted array, run before
+the compact array) shows this at tt, VIN 0.7 V, 1 mA: code 92, 0.2 mV inside
+its trip point, tripped once and code 91 then held at 6.4 σ.
 
 Across the load range
 ---------------------
@@ -188,11 +187,11 @@ both codes.
 
 .. include:: tables/model_load.rst
 
-At light load the control blocks dominate: about 23 µA for the comparators,
+At light load the control blocks dominate: about 24 µA for the comparators,
 clock buffer and clock gates at tt, plus the loss of each enabled segment's
-gate drivers (4.8 µA at weight 1 and 80 µA at weight 64 at tt, model bench,
-extracted). Efficiency rises above 85% from about 0.6 mA at VIN 0.8 V and
-0.7 mA at VIN 0.7 V.
+gate drivers (4.5 µA at weight 1 and 66 µA at weight 64 at tt, model bench,
+extracted). Efficiency reaches 85% from about 0.3 mA at VIN 0.8 V and
+0.6 mA at VIN 0.7 V.
 
 Load step
 ---------
@@ -324,9 +323,7 @@ Not simulated:
   their extraction. Their wiring is simulated only as estimated wire loads
   on their schematics. Those of the phase generators, the clock gates and
   the lines to the array take lengths from the compact floor plan at
-  0.18 fF/um, from the kit's Magic extraction rules, and the sign-off run's
-  efficiency and quiescent figures leave them out (see the start of this
-  datasheet).
+  0.18 fF/um, from the kit's Magic extraction rules.
 - The isolated p-well's diodes and ties, which LVS does not compare (signoff
   refuses the kit's isolbox in a schematic). ``make layout-wells`` traces them
   in its place.

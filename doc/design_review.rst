@@ -247,7 +247,8 @@ and benches and working cases by hand.
        minutes 22 seconds and 489 CPU minutes for 053a3b2). The CI run of
        c127457, the same simulation, took 29 minutes 22 seconds and 188.7 CPU
        minutes. The margin lies inside the machine's run-to-run variation, so
-       the budget stays in signoff/pending (ci_time_budget).
+       the budget stayed in signoff/pending (ci_time_budget) until the
+       sign-off run of cceaae4 (29 min 32 s, 184.1 CPU minutes).
 
 Third round: the landed design and the plan for sign-off time, compact array and adaptive clock
 ------------------------------------------------------------------------------------------------
@@ -279,7 +280,8 @@ circuits. AR marks a row found in the plan of a later stage.
        the two centre rows. It covers 146.6 by 292.2 um (42,835 um²), and
        its 28 gate lines carry 2.43 pF, 43% of the first drawn array's
        5.70 pF (both extracted). Efficiency at slow, VIN 0.7 V, 1 mA is
-       88.04% with the wire loads of DR-18 (one regulation run, extracted).
+       88.04% with the wire loads of DR-18 (sign-off run of cceaae4,
+       extracted).
      - sc_array.area_um2 of the sc_array configuration, ``make array-wiring``
        (results/array_wiring.txt) and the efficiency row of every sign-off
        run.
@@ -367,8 +369,8 @@ circuits. AR marks a row found in the plan of a later stage.
        0.99% at slow, 0.2 mA, and is not used.
      - ``make sim-settings`` (results/sim_settings.txt); the README's CPU
        table: 1.28 loop runs a regulation point and 205.7 CPU minutes for the
-       whole CI in the sign-off run of 9f3883f; ci_time_budget in
-       signoff/pending while over budget.
+       whole CI in the sign-off run of 9f3883f, and 184.1 CPU minutes in
+       that of cceaae4.
    * - AR-3
      - On-chip decoupling against the package bounce needs 100 to 400 pF,
        and a VOUT sense pin alone leaves the references' decoupling on the
@@ -452,8 +454,10 @@ landed circuits and their records.
        less CPU).
      - The whole CI timed, wall and CPU, with the table per bench in the
        README: 35 min 33 s and 222.5 CPU minutes in the sign-off run of
-       bae54f7, on a machine 7 to 13% slower than in that of 9f3883f, so
-       ci_time_budget stays in signoff/pending.
+       bae54f7, on a machine 7 to 13% slower than in that of 9f3883f. The
+       sign-off run of cceaae4, on the compact array, took 29 min 32 s and
+       184.1 CPU minutes, within both budgets, and ci_time_budget left
+       signoff/pending.
    * - AR-7
      - The dead-time row judged only the weight-64 phase generator, which
        has the most margin. At weight 1 the sensed path drives a fan-out of
@@ -544,8 +548,14 @@ per-unit lines.
      - medium
      - Not fixed in this stage, because the adaptive clock changes the
        phase generators. Exploratory runs of the sc_array bench on the
-       schematic with the generator's stack and pre-driver devices resized
-       by stage reached a spread of 1.4 to 1.8% at slow. No change was kept.
+       schematic found the cause at slow in the NAND's pull-down stack: from
+       weight 8 to 64 the phase starts 375 ps later and NA's high time falls
+       from 8.85 to 8.45 ns, and the transfer's slope rises as the on-time
+       shortens. Columns on the stack's sense and clock devices and resized
+       pre-drivers for weights 16 to 64 brought the slow spread to 1.69%
+       (1.31% cost 0.04 points of efficiency at slow and missed 88%), but
+       the drawn generator would then need a core per weight (AR-7). No
+       change was kept.
      - The adaptive clock's stage: the shift at a mode step at every corner.
    * - DR-27
      - The weight-1 phase generator's least dead time at fast is 91.8 ps on

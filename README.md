@@ -29,38 +29,38 @@ itself, leaving only switching ripple.
 The loop is simulated in ngspice with every analog block as transistors and the
 counter in Verilator. The array is the drawn one: `signoff/gaubrel.toml` simulates
 Magic's extraction of `layout/sc_array.py` with each segment's parallel devices
-merged and all 802 capacitors kept (`make array-extracted`), and the other blocks
+merged and all 710 capacitors kept (`make array-extracted`), and the other blocks
 are schematics. Corners are those of the specification: tt (27 °C, VDD 1.2 V, VIN
 0.75 V), slow (ss, 0 °C, VDD 1.08 V, MIM bcs, VIN 0.7 V) and fast (ff, 70 °C, VDD
 1.32 V, MIM wcs, VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the
 load over 0.2 and 1 mA.
 
-Every figure in this section comes from the sign-off run of commit bae54f7,
+Every figure in this section comes from the sign-off run of commit cceaae4,
 started by `.ci/run` on a clean clone with an empty HOME on an eight-core
 machine, unless a row names another run. That run met every row of the
 specification with the quiescent stretch row missed, caught all four planted
 faults, and ended in SIGNOFF PASS for sc_array and for gaubrel. Every loop
 figure is from the extracted array: each run's netlist holds the merged
-extraction with its 802 capacitors. signoff's table writes "met on the
+extraction with its 710 capacitors. signoff's table writes "met on the
 schematic" beside these rows because the other three blocks have no layout
 and are simulated from their schematics.
 
 | Figure | Limit | Value (worst over the run) | Point | Source |
 |---|---|---|---|---|
-| Error over the held cycles (error_mv) | ≤ 30 mV | 18.62 mV | fast, VIN 0.7 V, 1 mA | extracted array |
-| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 18.41 mV | tt, VIN 0.7 V, 1 mA, sample 5 | extracted array |
-| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 18.13 mV | fast, VIN 0.7 V, 1 mA | extracted array |
+| Error over the held cycles (error_mv) | ≤ 30 mV | 19.17 mV | fast, VIN 0.8 V, 1 mA | extracted array |
+| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 18.95 mV | tt, VIN 0.8 V, 1 mA, sample 5 | extracted array |
+| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 18.96 mV | fast, VIN 0.7 V, 0.2 mA | extracted array |
 | Code change over the held cycles (code_span) | 0 | 0 at every point | | extracted array |
-| Ripple (ripple_mv) | ≤ 5 mV | 1.51 mV | fast, VIN 0.8 V, 1 mA | extracted array |
-| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 86.31 % | slow, VIN 0.7 V | extracted array |
-| Quiescent current (iq_ua) | ≤ 80 µA | 52.79 µA | tt, VIN 0.8 V, 0.2 mA | extracted array |
-| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 41.24 mV (35.29 at tt, 34.75 at fast) | slow | extracted array |
-| Back in the window (recovery_us) | ≤ 3 µs | 1.24 µs (1.02 at tt, 0.92 at fast) | slow | extracted array |
-| Settled after the step (settle_us) | ≤ 8 µs | 1.91 µs (1.05 at tt, 0.95 at fast) | slow | extracted array |
-| Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.51 µs at tt, 3.31 µs at slow, 4.35 µs at fast | | extracted array |
-| Model against transistors, step undershoot (undershoot_delta_mv) | ≤ 15 mV | 2.54 mV (0.88 at tt, 0.58 at fast) | slow | model and extracted array |
-| Model's settled error over 0.2 to 1 mA (model_error, own row) | ≤ 30 mV | 19.90 mV (19.61 at tt, 18.08 at fast) | slow | model |
-| Clock gate output while gated off (gate_glitch, own row) | ≤ 0.2 V | 0.023 V | tt | schematic |
+| Ripple (ripple_mv) | ≤ 5 mV | 1.53 mV | fast, VIN 0.8 V, 1 mA | extracted array |
+| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 87.85 % (88.04 % at slow, VIN 0.7 V) | fast, VIN 0.7 V | extracted array |
+| Quiescent current (iq_ua) | ≤ 80 µA | 45.71 µA | tt, VIN 0.8 V, 0.2 mA | extracted array |
+| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 42.09 mV (37.96 at tt, 36.45 at fast) | slow | extracted array |
+| Back in the window (recovery_us) | ≤ 3 µs | 1.26 µs (1.05 at tt, 0.92 at fast) | slow | extracted array |
+| Settled after the step (settle_us) | ≤ 8 µs | 1.81 µs (1.09 at tt, 0.95 at fast) | slow | extracted array |
+| Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.93 µs at tt, 3.22 µs at slow, 5.09 µs at fast | | extracted array |
+| Model against transistors, step undershoot (undershoot_delta_mv) | ≤ 15 mV | 3.28 mV (0.26 at tt, 0.83 at fast) | slow | model and extracted array |
+| Model's settled error over 0.2 to 1 mA (model_error, own row) | ≤ 30 mV | 20.26 mV (19.30 at tt, 18.91 at slow) | fast | model |
+| Clock gate output while gated off (gate_glitch, own row) | ≤ 0.2 V | 0.020 V | tt | schematic |
 | Counter bench failures (logic.failures) | 0 | 0 | | RTL in the model, Icarus |
 | Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | | RTL, Icarus |
 | Setup slack at slow, hold slack at fast, 5% derate (flow) | ≥ 0 ns | 2.66 ns, 0.11 ns | | routed counter, OpenROAD |
@@ -73,75 +73,97 @@ runs it took, and the smaller noise margin in units of the comparator's sigma.
 
 | Point | Trip points | Error | Equilibrium | Ripple | Efficiency | Quiescent | Code, restarts, runs | Noise margin, sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt, VIN 0.7 V, 0.2 mA | −20.13 / +19.63 mV | 10.83 mV | 10.84 mV | 0.23 mV |  |  | 17, 0, 1 | 26.8 |
-| tt, VIN 0.8 V, 0.2 mA | −20.13 / +19.63 mV | 0.69 mV | 0.63 mV | 0.24 mV |  | 52.8 µA | 11, 0, 1 | 59.4 |
-| tt, VIN 0.7 V, 1 mA | −20.13 / +19.63 mV | 18.33 mV | 18.04 mV | 1.34 mV | 86.8 % |  | 91, 0, 1 | 6.0 |
-| tt, VIN 0.8 V, 1 mA | −20.13 / +19.63 mV | 18.04 mV | 17.64 mV | 1.34 mV | 89.3 % |  | 61, 0, 1 | 7.6 |
-| slow, VIN 0.7 V, 0.2 mA | −19.63 / +19.63 mV | 2.20 mV | 2.23 mV | 0.13 mV |  |  | 22, 0, 1 | 57.1 |
-| slow, VIN 0.8 V, 0.2 mA | −19.63 / +19.63 mV | 6.27 mV | 6.40 mV | 0.14 mV |  |  | 15, 0, 1 | 43.4 |
-| slow, VIN 0.7 V, 1 mA | −19.63 / +19.63 mV | 4.43 mV | 4.37 mV | 1.15 mV | 86.3 % |  | 111, 0, 1 | 49.8 |
-| slow, VIN 0.8 V, 1 mA | −19.63 / +19.63 mV | 4.36 mV | 4.34 mV | 1.02 mV | 89.1 % |  | 74, 0, 1 | 50.1 |
-| fast, VIN 0.7 V, 0.2 mA | −20.63 / +19.13 mV | 13.96 mV | 13.82 mV | 0.27 mV |  |  | 15, 0, 1 | 14.8 |
-| fast, VIN 0.8 V, 0.2 mA | −20.63 / +19.13 mV | 4.88 mV | 4.73 mV | 0.29 mV |  |  | 10, 0, 1 | 39.5 |
-| fast, VIN 0.7 V, 1 mA | −20.63 / +19.13 mV | 18.62 mV | 18.13 mV | 1.46 mV | 86.6 % |  | 82, 0, 1 | 4.4 |
-| fast, VIN 0.8 V, 1 mA | −20.63 / +19.13 mV | 14.13 mV | 13.61 mV | 1.51 mV | 88.7 % |  | 54, 0, 1 | 16.9 |
+| tt, VIN 0.7 V, 0.2 mA | −20.13 / +19.63 mV | 10.20 mV | 10.12 mV | 0.23 mV |  |  | 18, 0, 1 | 29.0 |
+| tt, VIN 0.8 V, 0.2 mA | −20.13 / +19.63 mV | 4.11 mV | 3.91 mV | 0.27 mV |  | 45.7 µA | 12, 0, 1 | 47.9 |
+| tt, VIN 0.7 V, 1 mA | −20.13 / +19.63 mV | 18.13 mV | 17.82 mV | 1.36 mV | 88.5 % |  | 94, 0, 1 | 6.7 |
+| tt, VIN 0.8 V, 1 mA | −20.13 / +19.63 mV | 18.92 mV | 18.51 mV | 1.41 mV | 90.5 % |  | 63, 0, 1 | 5.0 |
+| slow, VIN 0.7 V, 0.2 mA | −19.63 / +19.63 mV | 6.31 mV | 6.45 mV | 0.17 mV |  |  | 22, 0, 1 | 43.3 |
+| slow, VIN 0.8 V, 0.2 mA | −19.63 / +19.63 mV | 6.48 mV | 6.62 mV | 0.14 mV |  |  | 15, 0, 1 | 42.7 |
+| slow, VIN 0.7 V, 1 mA | −19.63 / +19.63 mV | 5.40 mV | 5.36 mV | 1.20 mV | 88.0 % |  | 111, 0, 1 | 46.6 |
+| slow, VIN 0.8 V, 1 mA | −19.63 / +19.63 mV | 4.16 mV | 4.17 mV | 1.00 mV | 90.6 % |  | 74, 0, 1 | 50.7 |
+| fast, VIN 0.7 V, 0.2 mA | −20.63 / +19.13 mV | 19.09 mV | 18.96 mV | 0.28 mV |  |  | 17, 0, 1 | 0.8 |
+| fast, VIN 0.8 V, 0.2 mA | −20.63 / +19.13 mV | 11.39 mV | 11.27 mV | 0.29 mV |  |  | 11, 0, 1 | 21.8 |
+| fast, VIN 0.7 V, 1 mA | −20.63 / +19.13 mV | 18.64 mV | 18.16 mV | 1.46 mV | 87.8 % |  | 85, 0, 1 | 4.3 |
+| fast, VIN 0.8 V, 1 mA | −20.63 / +19.13 mV | 19.17 mV | 18.65 mV | 1.53 mV | 90.0 % |  | 57, 0, 1 | 3.2 |
 
 Mismatch samples of that run at tt (error_mismatch, five fixed-seed samples a
-point). Every sample settled in its first run with its equilibrium inside its
-own trip points. The samples' trip points (low / high, mV) are −20.63/+18.13,
-−20.13/+19.63, −20.13/+18.13, −18.63/+18.63 and −21.63/+20.13.
+point). Every sample settled with its equilibrium inside its own trip points,
+all but one in its first run. The samples' trip points (low / high, mV) are
+−20.63/+18.13, −20.13/+19.63, −20.13/+18.13, −19.13/+18.63 and −21.63/+20.13.
 
 | Point | Samples settled | Error, worst | Equilibrium, worst | Codes | Runs of the five | Noise margin, least, sigma |
 |---|---|---|---|---|---|---|
-| tt, VIN 0.7 V, 0.2 mA | 5 of 5 | 11.04 mV | 10.95 mV | 17 to 17 | 5 | 22.3 |
-| tt, VIN 0.8 V, 0.2 mA | 5 of 5 | 0.94 mV | 0.95 mV | 11 to 11 | 5 | 54.9 |
-| tt, VIN 0.7 V, 1 mA | 5 of 5 | 18.41 mV | 18.18 mV | 90 to 91 | 5 | 3.2 |
-| tt, VIN 0.8 V, 1 mA | 5 of 5 | 18.28 mV | 17.99 mV | 61 to 61 | 5 | 2.4 |
+| tt, VIN 0.7 V, 0.2 mA | 5 of 5 | 10.42 mV | 10.31 mV | 18 to 18 | 5 | 24.0 |
+| tt, VIN 0.8 V, 0.2 mA | 5 of 5 | 4.24 mV | 4.09 mV | 12 to 12 | 5 | 43.0 |
+| tt, VIN 0.7 V, 1 mA | 5 of 5 | 18.20 mV | 17.96 mV | 93 to 94 | 7 | 2.4 |
+| tt, VIN 0.8 V, 1 mA | 5 of 5 | 18.95 mV | 18.56 mV | 62 to 63 | 5 | 5.1 |
 
-Every point, nominal and mismatch, settled in its first run (1.0 loop runs
-a point against 1.28 in the sign-off run of 9f3883f), because the code bench
-now gives the loop's equilibrium within 0.15 mV at all twelve nominal points
-(`make code-check`, results/code_bench.txt, extracted array). Every nominal point held the
-same code as in that run, with its equilibrium within 0.01 mV. The trip points are the inner
-ends of the trip bench's 0.5 mV brackets, so they lie up to 0.5 mV inside the
-comparators' own (tt −20.13/+19.63 mV here against −20.40/+19.75 mV on the
-earlier 0.1 mV ramp).
+Sample 5 at tt, VIN 0.7 V, 1 mA started at code 94, whose equilibrium the code
+bench put past its own high trip point, restarted once and held code 93 after
+three loop runs. Every other point, nominal and mismatch, settled in its first
+run (34 loop runs for 32 points), and the code bench gives the loop's
+equilibrium within 0.17 mV at all twelve nominal points (`make code-check`,
+results/code_bench.txt, extracted array). The trip points are the inner ends
+of the trip bench's 0.5 mV brackets, so they lie up to 0.5 mV inside the
+comparators' own.
 
 The noise margins are an estimate, taken to those inner trip points, so they
-are short by up to 1.5 sigma. Every nominal point holds 4.4 to 59 sigma from
-both trip points, so a noise trip there is rarer than once in 4 ms. Three
-mismatch samples at tt, 1 mA hold only 2.4 to 3.2 sigma inside their high
-trip point (sample 4 at VIN 0.7 V and samples 1 and 3 at VIN 0.8 V), where
-noise would trip the comparator about once in 2.5 to 27 µs. Each such trip
-counts one step down, to a code further inside, as the noise transient below
-shows at the nominal point.
+are short by up to 1.5 sigma. Every nominal point but one holds 3.2 to 51
+sigma from both trip points. At fast, VIN 0.7 V, 0.2 mA code 17 holds 0.16 mV
+(0.83 sigma) inside its high trip point, where noise trips the comparator
+about every 100 ns, so in silicon that point counts one step down and holds
+code 16, about 12 mV lower (one unit's current over the code's conductance) and still inside the window. Three mismatch samples
+at tt, VIN 0.7 V, 1 mA hold 2.4 to 3.4 sigma inside their high trip point.
+Each such trip counts one step down, to a code further inside, as the noise
+transient below shows at the nominal point.
 
-The quiescent current at tt rose from 37.6 µA in the first cut's sign-off run
-(schematic array) to 52.8 µA on the extracted array, which misses the 40 µA
-stretch row: the comparators draw 2.4 µA more each (`make comparator`,
-schematic) and the drawn gate lines add their wiring.
+The quiescent current at tt is 45.71 µA, which misses the 40 µA stretch row.
+Each comparator draws 8.2 µA at tt (`make comparator`, schematic), and the
+adaptive clock of the next stage gates them off between ticks.
 
-Efficiency at slow fell from 91.3 % on the schematic with estimated wire loads
-(first cut's sign-off run) to 86.3 % on the extracted array: the drawn array
-carries 8.0 pF of wiring (7,989 fF in 802 capacitors, `make array-extracted`,
-extracted), about five times the estimate, with 5.7 pF of it on the 28 gate
-lines, and the PMOS lines charge theirs from VIN into ground every cycle. The
-phase generators and clock gates still carry no wire loads (wire_loads in
-signoff/pending).
+Efficiency at slow, VIN 0.7 V, 1 mA is 88.04 %, with estimated wire loads on
+every schematic block (the phase generators, clock gates, the lines from the
+generators to the array and the counter's input pins, at 0.18 fF/µm from the
+kit's extraction rules). The compact array's 28 gate lines carry 2.43 pF
+against 5.70 pF on the first drawn array (`make array-wiring`, both
+extracted). On the first drawn array the same wire loads cost 10.2 µA there
+and took the efficiency from 86.31 to 85.56 % (one run each, extracted). At
+the control rail's crossings, ss at 0 °C and ff at 70 °C with MIM bcs and VDD
+1.32 V, the settled bench gives 87.30 and 86.77 % (`make
+crossings-regulation`, extracted).
 
 The drawn array alone is signed off by `signoff run signoff/sc_array.toml`
 (SIGNOFF PASS in the same run): DRC clean, LVS matched, and the locked row
-unit_conductance at least 55.9 µS per unit over tt, slow and fast (extracted,
+unit_conductance at least 53.5 µS per unit over tt, slow and fast (extracted,
 merged netlist) against at least 40 µS, with the planted layout fault
 (layout_gate_swap) caught by LVS. LVS does not compare the isolbox's well
 diodes and ties. signoff refuses the kit's isolbox in a schematic, and its LVS
 extracts the array with Magic, whose netlist holds no isolbox or well diode, so
 the array's schematic leaves the isolbox out and `make layout-wells` traces
 every NWell and buried-layer region to VIN and every isolated p-well to VOUT in
-its place (a 'tool:' row, array_isolbox_lvs, in signoff/pending). The drawn
-array covers 350 by 454 µm (0.159 mm², sc_array.area_um2, drawn layout),
-against 0.06 mm² for the whole macro, and that row is open as well
-(array_area_budget).
+its place (a 'tool:' row, array_isolbox_lvs, in signoff/pending).
+
+The array covers 146.6 by 292.2 µm (42,835 µm², sc_array.area_um2), within its
+0.045 mm². Each unit's four switches and its row's lines lie under its own
+capacitor, the dummies are capacitors alone, the three large segments fill
+whole rows and the four small ones share the two centre rows (doc/datasheet.rst,
+Layout). The macro's area is about 0.060 mm²:
+
+| Part | Area | Source |
+|---|---|---|
+| switched-capacitor array | 0.0428 mm² | drawn, sc_array.area_um2 |
+| two comparator reference capacitors, 8 pF of MIM each | 0.0110 mm² | estimate, 1.5 fF/µm² with the Metal5 enclosure |
+| comparators, phase generators, clock gates and counter | 0.0058 mm² | estimate, a strip 20 µm wide along the array's 292 µm |
+| macro | 0.0596 mm² | within 0.06 mm² |
+
+The segments carry nearly equal current per unit. At VOUT 0.5 V each segment's
+current per unit lies within 3.7 % of the others at tt, slow and fast, and the
+code's current rises at every major carry (31 to 32, 63 to 64, 95 to 96) by at
+least 15.1, 7.0 and 14.7 µA at VIN 0.8 V (`make segments`, extracted). On the
+first drawn array it fell by 1.9 µA from code 63 to 64 at fast. Moving a held
+code c onto 2c units at half the rate, or 4c at a quarter, as the adaptive
+clock will, shifts the held output by 0.1 to 1.8 mV at tt and fast and by up to
+2.6 mV at slow (design review, DR-26).
 
 ![sc_array layout](doc/sc_array_layout.png)
 
@@ -152,19 +174,21 @@ charge on the off-chip capacitor and leaves every decision to the circuit
 (doc/settled_bench.rst). Every point of a row is its own run in its own run
 folder, and points share nothing. A point runs these, in order:
 
-| Part | Deck | Simulated | CPU a point, run of bae54f7 |
+| Part | Deck | Simulated | CPU a point, run of cceaae4 |
 |---|---|---|---|
-| trip points | benches/trips.sp | 0.58 µs, both comparators on their own inputs | 9.1 to 25.8 s, mean 12.9 |
-| array fit | benches/model/array.sp | 0.37 µs, each segment alone at two VOUT levels | 15.0 to 49.7 s, mean 20.5 |
-| comparator noise | benches/blocks/comparator_noise.sp | .noise and a short transient | 7.3 to 11.2 s, mean 8.6 |
-| code | benches/array_code.sp | 0.2 µs, the predicted code at two VOUT levels | 16.1 to 52.9 s, mean 24.2 |
-| loop | benches/regulation.sp | 1.2 µs a run, 1.0 runs a point | 114 to 202 s, mean 149.4 |
+| trip points | benches/trips.sp | 0.58 µs, both comparators on their own inputs | 9.0 to 24.2 s, mean 15.9 |
+| array fit | benches/model/array.sp | 0.37 µs, each segment alone at two VOUT levels | 13.0 to 15.6 s, mean 14.3 |
+| comparator noise | benches/blocks/comparator_noise.sp | .noise and a short transient | 6.6 to 7.5 s, mean 7.0 |
+| code | benches/array_code.sp | 0.2 µs, the predicted code at two VOUT levels | 13.5 to 68.0 s, mean 24.7 |
+| loop | benches/regulation.sp | 1.2 µs a run, 1.06 runs a point | 87 to 390 s, mean 123.1 |
 
-The highest trip and array figures are mismatch samples whose bench stopped
-on a time step too small and ran again at a relative tolerance of 1e-4 (the
-four trip benches of sample 3 and two array benches of sample 5). The code
-bench runs at trtol=1 and costs most at fast, where the flips are fastest
-(41 to 53 s). A point took 169 to 274 CPU s, 6,902 s for the 32 points.
+The trip bench stopped on a time step too small at all eight slow and fast
+nominal points and at eight mismatch samples, and ran again at a relative
+tolerance of 1e-4. The code bench runs at trtol=1 and costs most at fast,
+where the flips are fastest, and where the first prediction was off by a code
+and a second code was measured. The longest loop figure is the mismatch sample
+that took three runs. A point took 140 to 443 CPU s, 5,922 s for the 32
+points.
 
 `make regulation-frozen` runs the fast point on a copy with the counter's
 outputs frozen at PRESET (tests/cases/frozen_counter.patch), where every row
@@ -203,7 +227,7 @@ noise gives about 1.2 and whose induced gate noise adds the rest.
 loop meets the code whose equilibrium lies nearest the high trip point, on a
 copy with a Gaussian source of each comparator's sigma in series with its input,
 a new value every cycle from the fixed seed (tests/cases/comparator_noise.patch,
-results/noise_trip.txt, extracted array). Code 92 held with its equilibrium 0.20
+results/noise_trip.txt, the first drawn array's extraction). Code 92 held with its equilibrium 0.20
 mV inside the high trip point. With VOUT started at that equilibrium, noise set
 ABOVE at one edge, the count fell to 91, and code 91 then held for the 55 cycles
 of the next run with its equilibrium 1.71 mV inside (6.4 sigma with VOUT at the
@@ -236,31 +260,30 @@ worst settled error is held to 30 mV by a row of our own (model_error), so a
 comparator fault reruns the block benches and the model but not the loop.
 The datasheet's load-range and VREF plots come from it.
 
-Figures of the model benches in the sign-off run of bae54f7 (block benches on
-the extracted array and schematic comparators, then the model), equal to those
-of the runs of 9f3883f and 053a3b2:
+Figures of the model benches in the sign-off run of cceaae4 (block benches on
+the extracted array and schematic comparators, then the model):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Unit conductance g_u, µS | 56.92 | 77.69 | 61.00 |
-| Offset current i_off per unit, µA | 0.46 | −6.06 | 0.66 |
-| Comparator delay, high / low, ns | 1.94 / 1.90 | 3.32 / 3.01 | 1.53 / 1.45 |
+| Unit conductance g_u, µS | 54.82 | 72.01 | 59.92 |
+| Offset current i_off per unit, µA | 0.48 | −4.93 | 0.36 |
+| Comparator delay, high / low, ns | 1.99 / 1.92 | 3.38 / 3.04 | 1.56 / 1.51 |
 | Comparator trip offset, high / low, mV | −0.23 / −0.52 | +0.04 / −0.04 | −0.99 / −1.01 |
-| Control current, µA | 23.35 | 15.95 | 34.82 |
-| Segment loss, weight 1 / 64, µA | 4.83 / 79.71 | 4.14 / 68.43 | 5.22 / 90.37 |
-| Undershoot, transistors / model, mV | 35.09 / 35.97 | 41.73 / 39.19 | 34.87 / 35.45 |
-| undershoot_delta_mv (model_agreement, ≤ 15 mV) | 0.88 | 2.54 | 0.58 |
-| Model's settled error, worst (model_error, ≤ 30 mV) | 19.61 | 19.90 | 18.08 |
-| Model's efficiency at 1 mA, worst, % | 86.13 | 86.25 | 84.85 |
-| Model's quiescent current, 0.2 mA, VIN 0.8 V, µA | 53.28 | 43.91 | 69.05 |
-| VREF step up, back in window / overshoot | 0.48 µs / 20.6 mV | 0.67 µs / 20.1 mV | 0.43 µs / 20.5 mV |
-| VREF step down, back in window / overshoot | 1.73 µs / 21.3 mV | 2.05 µs / 20.2 mV | 1.54 µs / 22.5 mV |
+| Control current, µA | 23.80 | 16.32 | 35.26 |
+| Segment loss, weight 1 / 64, µA | 4.45 / 65.91 | 3.81 / 56.62 | 5.23 / 75.60 |
+| Undershoot, transistors / model, mV | 38.03 / 38.29 | 43.30 / 40.01 | 36.17 / 35.34 |
+| undershoot_delta_mv (model_agreement, ≤ 15 mV) | 0.26 | 3.28 | 0.83 |
+| Model's settled error, worst (model_error, ≤ 30 mV) | 19.30 | 18.91 | 20.26 |
+| Model's efficiency at 1 mA, worst, % | 87.52 | 88.53 | 86.97 |
+| Model's quiescent current, 0.2 mA, VIN 0.8 V, µA | 48.02 | 40.98 | 65.54 |
+| VREF step up, back in window / overshoot | 0.55 µs / 20.6 mV | 0.66 µs / 20.2 mV | 0.45 µs / 20.9 mV |
+| VREF step down, back in window / overshoot | 1.79 µs / 21.5 mV | 2.05 µs / 20.3 mV | 1.82 µs / 23.0 mV |
 
 The offset current at slow is negative: the straight line through the two VOUT
 levels holds between 0.48 and 0.52 V, and the step's dip to 0.46 V and the
 0.55 V VREF steps extrapolate it. The segment loss is taken at the corner's own
-VIN, so the model's efficiency at fast and VIN 0.7 V (84.85 %) reads below the
-transistors' 86.58 % at that point, and it is not a row. At tt the model's code
+VIN, so the model's efficiency at fast and VIN 0.7 V (86.97 %) reads below the
+transistors' 87.85 % at that point, and it is not a row. At tt the model's code
 after the load step follows the transistors' cycle for cycle.
 
 ### Counter logic and flow
@@ -282,7 +305,7 @@ idle cycle toggles one inverter, the two flag samplers and the clock gate
 
 | Figure | Value | Source, run |
 |---|---|---|
-| Logic bench failures, 11 scenarios | 0 | RTL in the model, Icarus, sign-off run of bae54f7 |
+| Logic bench failures, 11 scenarios | 0 | RTL in the model, Icarus, sign-off run of cceaae4 |
 | Unknown outputs after reset | 0 | RTL, Icarus, same run |
 | Setup slack, slow library (1.08 V, 125 °C) | 2.66 ns | routed counter, OpenSTA in the flow, same run |
 | Hold slack, fast library (1.32 V, −40 °C) | 0.11 ns | same |
@@ -306,13 +329,12 @@ must turn a passing row into a failing one.
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | layout_gate_swap | NA and NB gate taps swapped in every unit of the drawn array | LVS | sc_array |
-| comparator_finger_width | the comparator's SIG input device given its finger width (2 µm) where the kit takes the total of eight fingers | model_error (the block benches, schematic comparators, read trip points 116 to 177 mV below their references, and the model's error reaches 135 to 189 mV over the three corners, with 3 unsettled model runs at fast; also `make model-fault`) | gaubrel |
-| clock_gate_latch_phase | the clock gate's enable latch clocked by CLK and CLKB the wrong way round | gate_glitch (GCLK rises to 0.73 to 0.88 V while gated off, schematic, against at most 0.2 V) | gaubrel |
+| comparator_finger_width | the comparator's SIG input device given its finger width (2 µm) where the kit takes the total of eight fingers | model_error (the block benches, schematic comparators, read trip points 116 to 177 mV below their references, and the model's error reaches 137 to 192 mV over the three corners, with 2 unsettled model runs at fast; also `make model-fault`) | gaubrel |
+| clock_gate_latch_phase | the clock gate's enable latch clocked by CLK and CLKB the wrong way round | gate_glitch (GCLK rises to 0.70 to 0.81 V while gated off, schematic, against at most 0.2 V) | gaubrel |
 | counter_clamp_dropped | CODE = N + K without its clamp at 127 | logic_bench (1609 failed checks, RTL in the model, Icarus) | gaubrel |
 
 Every figure of this table is from the fault runs of the sign-off run of
-bae54f7, in which all four faults were caught, and equals that of the run of
-9f3883f.
+cceaae4, in which all four faults were caught.
 
 A slip in the phase generator's non-overlap sense was tried first as the
 second circuit fault, in three forms: each NAND sensing the other side's
@@ -374,7 +396,7 @@ The datasheet, doc/datasheet.rst, gives the macro's pins, operating conditions,
 electrical table over the corners and its plots. `make datasheet
 DATASHEET_SPEC=... DATASHEET_RUN=...` writes its tables (doc/tables) and plots
 (doc/plots) from the output of a whole sign-off run of signoff/gaubrel.toml;
-those committed come from the run of bae54f7.
+those committed come from the run of cceaae4.
 
 ## Getting started
 
@@ -407,58 +429,50 @@ in Verilator. The budget for the whole of `.ci/run` on a clean clone, set-up and
 tests included, is 30 minutes on eight cores and 200 CPU minutes, so that a
 two-core machine still lands within CI's 120 minutes.
 
-The sign-off run of commit bae54f7 (`.ci/run` on a clean clone with an empty
-HOME, eight cores, nothing else running) took 35 minutes 33 seconds of wall
-time and 222.5 CPU minutes (13,287 s user and 61 s system, `/usr/bin/time`),
-over both budgets, by 19% and 11%. That of 9f3883f took 33 minutes 22 seconds
-and 205.7 CPU minutes, and the same simulation run again as c127457 took 29
-minutes 22 seconds and 188.7 CPU minutes. The machine was slower in the run
-of bae54f7: its three start-up runs, whose decks did not change, took 11%,
-13% and 7% longer than in the run of 9f3883f. Scaled by that, the run of
-bae54f7 costs about the same CPU as that of 9f3883f. The regulation points
-now settle in one loop run each but repeat their short benches at every point
-(66 CPU s a point), and the model's transistor step is 36 to 47% shorter.
-The CI run of 2a1340d, whose change from bae54f7 folds the noise bench's deck
-writing into the shared module and touches documents, gave every figure
-again and took 33 minutes 56 seconds and 213.1 CPU minutes (12,726 s user and
-59 s system). ci_time_budget stays in signoff/pending.
+The sign-off run of commit cceaae4 (`.ci/run` on a clean clone with an empty
+HOME, eight cores) took 29 minutes 32 seconds of wall time and 184.1 CPU
+minutes (10,999 s user and 49 s system, `/usr/bin/time`), within both
+budgets. The CI run of 2a1340d, on the first drawn array, took 33 minutes
+56 seconds and 213.1 CPU minutes. Most of the saving is in the regulation
+points (98.7 against 115 CPU minutes in the run of bae54f7): one loop run on
+the compact array's extraction costs 139.0 CPU s against 144.4 s on the first
+array's (tt, VIN 0.7 V, 1 mA, the same schematic blocks with their wire
+loads, one run each), and the compact extraction holds 710 capacitors against
+802. Of the wall time, set-up, tests, layout and the sc_array configuration
+took about 2 minutes, the gaubrel rows 1,485 s and its faults 200 s. signoff
+starts the benches in the order of the specification's rows (start-up,
+regulation, step, model, then our own rows), so the step runs begin only as
+the regulation points run out.
 
-Of the wall time, set-up, tests, layout and the sc_array configuration took
-about 2 minutes, the gaubrel rows 1,755 s and its faults 265 s. signoff starts
-the benches in the order of the specification's rows (start-up, regulation,
-step, model, then our own rows), so the step runs began only as the
-regulation points ran out, and the slow step ended the rows 11 minutes after
-the last start-up run.
-
-| Bench | Runs in the sign-off | Simulated per run | CPU, run of bae54f7 | CPU, run of 9f3883f |
+| Bench | Runs in the sign-off | Simulated per run | CPU, run of cceaae4 | CPU, run of bae54f7 |
 |---|---|---|---|---|
-| regulation | 32 points (12 nominal, 20 mismatch samples), each with its own trip, array, noise and code benches and 1.0 loop runs of 1.2 µs | as in Settled regulation | 6,902 s (115 min), the points' own cpu_s: trip benches 414 s, array 657 s, noise 274 s, code 774 s, loop 4,781 s | 6,584 s (110 min), 1.28 loop runs a point, the short benches shared by the points of a corner and sample |
-| startup | 3 | 8 µs at tt, 5.5 µs at slow, 6.5 µs at fast | 1,110, 963 and 813 s (48 min) | 1,002, 852 and 760 s (44 min) |
-| step | 3 | 3.5 to 4.5 µs, stopped once held | 487, 632 and 425 s (26 min) | 493, 583 and 407 s (25 min) |
-| model | 3 | block benches, then 1.4 to 1.6 µs of loop, stopped once the undershoot is past, and the model | 67 to 72 s of block benches and 173 to 227 s of transistor step a corner (12 min) | 53 to 56 s and 267 to 313 s (17 min) |
-| model_range | 3 | block benches, 36 settled model runs and 3 VREF steps in Icarus | 110 to 123 s a corner | 101 to 109 s a corner |
-| faults | 3 in gaubrel, 1 in sc_array | model_range, clock_gate and logic again | 265 s and 6 s of checks (wall) | 174 s and 5 s |
-| flow, logic, clock_gate | 1, 1, 3 | OpenROAD at two library corners; 11 scenarios and the reset test; 240 ns | 98 s, 1 s and 3 to 4 s a corner | 120 s, 1 s and 2 to 3 s |
+| regulation | 32 points (12 nominal, 20 mismatch samples), each with its own trip, array, noise and code benches and 1.06 loop runs of 1.2 µs | as in Settled regulation | 5,922 s (99 min), the points' own cpu_s: trip benches 509 s, array 458 s, noise 225 s, code 789 s, loop 3,940 s | 6,902 s (115 min) |
+| startup | 3 | 8 µs at tt, 5.5 µs at slow, 6.5 µs at fast | 1,026, 745 and 842 s (44 min) | 1,110, 963 and 813 s (48 min) |
+| step | 3 | 3.5 to 4.5 µs, stopped once held | 392, 454 and 333 s (20 min) | 487, 632 and 425 s (26 min) |
+| model | 3 | block benches, then 1.4 to 1.6 µs of loop, stopped once the undershoot is past, and the model | 53 to 61 s of block benches and 125 to 162 s of transistor step a corner (9 min) | 67 to 72 s and 173 to 227 s (12 min) |
+| model_range | 3 | block benches, 36 settled model runs and 3 VREF steps in Icarus | about 90 s a corner | 110 to 123 s a corner |
+| faults | 3 in gaubrel, 1 in sc_array | model_range, clock_gate and logic again | 200 s and 5 s of checks (wall) | 265 s and 6 s |
 
 The start-up, step and model figures are the wall time of single-threaded runs
-on a loaded machine, close to their CPU time. Levers measured and kept in this
-run:
+on a loaded machine, close to their CPU time. The flow, logic and clock-gate
+benches were not timed apart in this run (98 s, 1 s and 3 to 4 s a corner in
+the run of bae54f7). Levers measured and kept:
 
 | Lever | Measured | Where |
 |---|---|---|
-| code bench mended, so every point settles in its first loop run | 1.28 to 1.0 loop runs a point | results/code_bench.txt, this run |
+| compact array's extraction | one loop run 139.0 against 144.4 CPU s on the first array's, 3.7% less | this section |
+| code bench mended, so every point settles in its first loop run | 1.28 to 1.06 loop runs a point | results/code_bench.txt |
 | code bench runs its transient once, not twice | about half its CPU | doc/failures.rst, "Code bench simulated twice" |
-| trip points of both comparators in one run of 0.58 µs | 9 to 13 CPU s a point against 27 s a sample for two ramps | doc/settled_bench.rst |
+| trip points of both comparators in one run of 0.58 µs | 9 to 24 CPU s a point against 27 s a sample for two ramps | doc/settled_bench.rst |
 | KLU on the trip and array decks | 1.13 and 1.2 times faster, same trip points, one segment's conductance 0.3% off | doc/settled_bench.rst |
-| model's transistor step stopped once its undershoot is past | 36 to 47% of its CPU, undershoot within 0.0003 mV | this run against that of 9f3883f |
+| model's transistor step stopped once its undershoot is past | 36 to 47% of its CPU, undershoot within 0.0003 mV | the run of bae54f7 against that of 9f3883f |
 
 The code bench's trtol=1, which it needs to match the loop, costs back part of
 what its single transient saves. KLU with `xtrtol=2` on the loop decks, 1.4
 times faster, moved IVDD by 0.99% at slow, 0.2 mA and is not used
-(results/sim_settings.txt). The remaining time is in the three start-up runs
-(48 minutes), whose record cannot be cut, in the 32 loop runs and in the step
-runs that start last. A machine with two cores takes about four times as long
-as this one.
+(results/sim_settings.txt). The run lands 28 seconds inside the wall budget,
+so a slower machine may miss it. A machine with two cores takes about four
+times as long as this one.
 
 ## Pins
 
