@@ -282,7 +282,8 @@ isolated p-well tied to VOUT. The three large segments fill whole rows, and
 the four small ones share the two centre rows, whose line bands meet because
 the lower row is turned over. Every segment but the single unit is its own
 image through the array's centre. The array covers 146.6 by 292.2 µm (42,835
-µm², ``signoff run signoff/sc_array.toml``), clean in KLayout's DRC and
+µm², ``signoff run signoff/sc_array.toml`` in the sign-off run of cceaae4),
+clean in KLayout's DRC and
 matched to its schematic in netgen. Its 28 gate lines carry 2.43 pF of wiring,
 43% of the first drawn array's 5.70 pF (``make array-wiring``,
 results/array_wiring.txt, both extracted).

@@ -449,7 +449,7 @@ Plate lines under other segments' plates
    segments 3 to 6 (sc_array bench, extracted). Removing groups of capacitors
    from the merged extraction found the larger cause. Without the gate lines'
    capacitors the segments gave 53.3 to 55.2 uS, and without the plates'
-   53.0 to 56.9 uS. The NA and NB lines swing between VDD and VOUT, and their
+   53.0 to 56.9 uS (sc_array bench at tt on the edited merged extraction). The NA and NB lines swing between VDD and VOUT, and their
    drivers return the line's charge into VOUT, so every femtofarad of their
    wiring adds f·(VDD − VOUT) of current into VOUT and a slope of f. A unit
    of a small segment in a shared row carried up to 73 fF of NA and NB line.
@@ -457,8 +457,9 @@ Plate lines under other segments' plates
    over), the small segments' plates are joined there without trunks, and the
    three large segments fill whole rows with the smallest nearest the centre,
    so their trunks come to the same length per unit. Segments 3 to 6 now
-   carry 7.4 to 8.9 fF of NA and NB line a unit and their conductance per unit
-   at tt lies within 0.3% (make segments).
+   carry 7.4 to 8.9 fF of NA and NB line a unit (make array-wiring) and their
+   conductance per unit at tt lies within 1.6% (make segments,
+   results/segments.txt, extracted).
 
 Top-plate strap beside the turned row
    Dummies in the turned row were first mirrored in y only, which left their

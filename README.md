@@ -117,11 +117,12 @@ at tt, VIN 0.7 V, 1 mA hold 2.4 to 3.4 sigma inside their high trip point.
 Each such trip counts one step down, to a code further inside, as the noise
 transient below shows at the nominal point.
 
-The quiescent current at tt is 45.71 µA, which misses the 40 µA stretch row.
+The quiescent current at tt is 45.71 µA (extracted array), which misses the 40 µA
+stretch row.
 Each comparator draws 8.2 µA at tt (`make comparator`, schematic), and the
 adaptive clock of the next stage gates them off between ticks.
 
-Efficiency at slow, VIN 0.7 V, 1 mA is 88.04 %, with estimated wire loads on
+Efficiency at slow, VIN 0.7 V, 1 mA is 88.04 % (extracted array), with estimated wire loads on
 every schematic block (the phase generators, clock gates, the lines from the
 generators to the array and the counter's input pins, at 0.18 fF/µm from the
 kit's extraction rules). The compact array's 28 gate lines carry 2.43 pF
@@ -143,7 +144,8 @@ the array's schematic leaves the isolbox out and `make layout-wells` traces
 every NWell and buried-layer region to VIN and every isolated p-well to VOUT in
 its place (a 'tool:' row, array_isolbox_lvs, in signoff/pending).
 
-The array covers 146.6 by 292.2 µm (42,835 µm², sc_array.area_um2), within its
+The array covers 146.6 by 292.2 µm (42,835 µm², sc_array.area_um2 of the drawn
+layout), within its
 0.045 mm². Each unit's four switches and its row's lines lie under its own
 capacitor, the dummies are capacitors alone, the three large segments fill
 whole rows and the four small ones share the two centre rows (doc/datasheet.rst,
@@ -159,8 +161,9 @@ Layout). The macro's area is about 0.060 mm²:
 The segments carry nearly equal current per unit. At VOUT 0.5 V each segment's
 current per unit lies within 3.7 % of the others at tt, slow and fast, and the
 code's current rises at every major carry (31 to 32, 63 to 64, 95 to 96) by at
-least 15.1, 7.0 and 14.7 µA at VIN 0.8 V (`make segments`, extracted). On the
-first drawn array it fell by 1.9 µA from code 63 to 64 at fast. Moving a held
+least 15.1, 7.0 and 14.7 µA at VIN 0.8 V (`make segments`, results/segments.txt,
+extracted). On the first drawn array, before the wire loads, the same target
+gave a fall of 1.9 µA from code 63 to 64 at fast (one run, extracted). Moving a held
 code c onto 2c units at half the rate, or 4c at a quarter, as the adaptive
 clock will, shifts the held output by 0.1 to 1.8 mV at tt and fast and by up to
 2.6 mV at slow (design review, DR-26).
@@ -346,7 +349,7 @@ orders the phases, so no overlap row could catch it.
 
 ### Block records
 
-Block figures are recorded by make targets in `results/` (schematic, the deck
+Block figures are recorded by make targets in `results/` (schematic unless a row says extracted, the deck
 named in each file). Every block bench drives its block through real sources:
 the clock gate's enable through a kit inverter as in the top level, and every
 supply and VOUT of the unit benches through 0.5 Ω.
@@ -359,14 +362,14 @@ supply and VOUT of the unit benches through 0.5 Ω.
 | `make comparator` | comparator.txt | decision time, kickback and offset at tt, slow and fast with 30 fixed seeds (offset σ 1.06, 0.73 and 1.67 mV) |
 | `make comparator-noise` | comparator_noise.txt | decision noise from .noise (Comparator noise, above) |
 | `make crossings` | crossings.txt | every block's shortest bench at the crossings of the specification's ranges, all budgets met |
-| `make crossings-regulation` | crossings.txt | the settled regulation bench at VIN 0.7 V and 1 mA at ss, 0 °C and ff, 70 °C, both with cap bcs and VDD 1.32 V, extracted array: efficiency 87.30 and 86.77% |
+| `make crossings-regulation` | crossings.txt | the settled regulation bench at VIN 0.7 V and 1 mA at ss, 0 °C and ff, 70 °C, both with cap bcs and VDD 1.32 V, extracted array (488 CPU s) |
 | `make study` | loop_study.txt | the control-law study on difference equations |
 | `make approach` | approach_tt.txt | the 30 µs light-load approach on transistors |
 | `make sim-settings` | sim_settings.txt | the loop decks with KLU and with KLU and xtrtol=2 against the baseline, extracted array |
 | `make trip-check` | trip_points.txt | the short trip bench against a 0.1 mV ramp of the whole loop, extracted array |
 | `make code-check` | code_bench.txt | the code bench's equilibrium against the loop's first run at the twelve nominal points, extracted array |
 | `make noise-trip` | noise_trip.txt | a settled run with each comparator's noise at its input, extracted array |
-| `make segments` | segments.txt | each segment's conductance and offset current per unit at tt, slow and fast, the code's current at the major carries and the held output's shift at a mode step, extracted array |
+| `make segments` | segments.txt | each segment's conductance and offset current per unit at tt, slow and fast, the code's current at the major carries and the held output's shift at a mode step, extracted array (415 CPU s) |
 | `make array-wiring` | array_wiring.txt | the wiring of the 28 gate lines and of each segment's plates, the first drawn array beside this one, extracted |
 
 The records of `make array-transfer` and `make array-current` committed before
@@ -460,7 +463,7 @@ the run of bae54f7). Levers measured and kept:
 
 | Lever | Measured | Where |
 |---|---|---|
-| compact array's extraction | one loop run 139.0 against 144.4 CPU s on the first array's, 3.7% less | this section |
+| compact array's extraction | 3.7% less CPU a loop run | this section, above |
 | code bench mended, so every point settles in its first loop run | 1.28 to 1.06 loop runs a point | results/code_bench.txt |
 | code bench runs its transient once, not twice | about half its CPU | doc/failures.rst, "Code bench simulated twice" |
 | trip points of both comparators in one run of 0.58 µs | 9 to 24 CPU s a point against 27 s a sample for two ramps | doc/settled_bench.rst |
