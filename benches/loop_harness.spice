@@ -12,9 +12,13 @@ RREFH refh_source refh 5k
 VREFL refl_source 0 {vref - 0.02}
 RREFL refl_source refl 5k
 
-* 50 MHz clock from 50 ohm with 200 ps edges
-VCLK clk_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
-RCLK clk_source clk 50
+* 50 MHz clock from a clock-tree buffer
+* The buffer has a rail of its own, so its current stays out of IVDD.
+VTREE tree_source 0 {vdd}
+RTREE tree_source tree 0.5
+VEDGE edge 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+XLEAF clk edge tree 0 sg13g2_buf_1
+XROUTE clk 0 cparasitic c=9f  $ about 50 um of Metal2 from the buffer to the pin
 
 * reset and preset from 1 kohm
 VRST reset_source 0 pwl(0 0 {treset} 0 {treset + 200p} {vdd})

@@ -43,10 +43,10 @@ while done = 0
     delete all
     if tnext < 22u
       stop when time > $&tnext
+      resume
     else
       let done = 1
     end
-    resume
   end
 end
 

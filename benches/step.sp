@@ -45,10 +45,10 @@ while done = 0
     delete all
     if tnext < 10u
       stop when time > $&tnext
+      resume
     else
       let done = 1
     end
-    resume
   end
 end
 
