@@ -9,18 +9,19 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 
 * clock buffer
-XCKB clk CLK VDD VSS sg13g2_buf_4            $ 2 comparators, 7 clock gates, their inverse and the counter, about 70 fF
-XWCK clk VSS cparasitic c=40f                $ clock spine, about 400 um of Metal2
-XCKI clkb clk VDD VSS sg13g2_inv_2           $ shared inverse for the seven clock gates, about 25 fF
-XWCKB clkb VSS cparasitic c=30f              $ runs beside the spine
+* ngspice folds case, so no inner net may take a port's name.
+XCKB clk_buffered CLK VDD VSS sg13g2_buf_4  $ 2 comparators, 7 clock gates, their inverse and the counter, about 70 fF
+XWCK clk_buffered VSS cparasitic c=40f      $ clock spine, about 400 um of Metal2
+XCKI clkb clk_buffered VDD VSS sg13g2_inv_2 $ shared inverse for the seven clock gates, about 25 fF
+XWCKB clkb VSS cparasitic c=30f             $ runs beside the spine
 
 * window comparators
-XCMPH VOUT VREFH clk above above_n VDD VSS window_comparator
-XCMPL VOUT VREFL clk inside_low below VDD VSS window_comparator
+XCMPH VOUT VREFH clk_buffered above above_n VDD VSS window_comparator
+XCMPL VOUT VREFL clk_buffered inside_low below VDD VSS window_comparator
 XWSENSE VOUT VSS cparasitic c=20f             $ sense line from the array edge to both comparators
 
 * counter inputs, kit cells ahead of the bridges
-XBCK clk_cnt clk VDD VSS sg13g2_buf_1  $ smallest buffer, it only feeds the bridge
+XBCK clk_cnt clk_buffered VDD VSS sg13g2_buf_1  $ smallest buffer, it only feeds the bridge
 XBAB above_cnt above VDD VSS sg13g2_buf_1  $ one flip-flop input of load on the latch
 XBBE below_cnt below VDD VSS sg13g2_buf_1  $ as XBAB
 * routed counter's pin loads: the cell input from the typical Liberty and the
@@ -47,13 +48,13 @@ XIC5 CODE5 code_n5 VDD VSS sg13g2_inv_1  $ as XIC0
 XIC6 CODE6 code_n6 VDD VSS sg13g2_inv_1  $ as XIC0
 
 * segment clock gates
-XCG0 clk clkb CODE0 gclk0 VDD VSS clock_gate
-XCG1 clk clkb CODE1 gclk1 VDD VSS clock_gate
-XCG2 clk clkb CODE2 gclk2 VDD VSS clock_gate
-XCG3 clk clkb CODE3 gclk3 VDD VSS clock_gate
-XCG4 clk clkb CODE4 gclk4 VDD VSS clock_gate
-XCG5 clk clkb CODE5 gclk5 VDD VSS clock_gate
-XCG6 clk clkb CODE6 gclk6 VDD VSS clock_gate
+XCG0 clk_buffered clkb CODE0 gclk0 VDD VSS clock_gate
+XCG1 clk_buffered clkb CODE1 gclk1 VDD VSS clock_gate
+XCG2 clk_buffered clkb CODE2 gclk2 VDD VSS clock_gate
+XCG3 clk_buffered clkb CODE3 gclk3 VDD VSS clock_gate
+XCG4 clk_buffered clkb CODE4 gclk4 VDD VSS clock_gate
+XCG5 clk_buffered clkb CODE5 gclk5 VDD VSS clock_gate
+XCG6 clk_buffered clkb CODE6 gclk6 VDD VSS clock_gate
 
 * phase generators, one per segment
 XNG0 gclk0 pa0 pb0 na0 nb0 VIN VDD VOUT VSS nol_gen weight=1

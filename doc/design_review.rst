@@ -568,3 +568,23 @@ per-unit lines.
        every weight driving its own segment (AR-7).
      - The row dead_time of the nol_gen configuration, not built yet
        (signoff/pending).
+
+Sixth round: a kit cell on the clock pin
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 34 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-28
+     - CLK from a kit sg13g2_buf_1: the clock buffer's output and the CLK
+       port were one net by case, so the pin never switched.
+     - high
+     - Output renamed ``clk_buffered``.
+     - Function rows, whose harness clocks through a sg13g2_buf_1, and
+       tests/test_netlists.py.

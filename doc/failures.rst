@@ -120,6 +120,30 @@ Light-load regulation record
    exceeded its 30 minute limit. The record is back at 4 us and the
    equilibrium row stays pending (see the design review, DR-9).
 
+Clock buffer on its own input
+   The top level named the clock buffer's output ``clk`` and its input, the
+   port, ``CLK``. ngspice reads names without case, so the two were one net.
+   The sg13g2_buf_4 was a latch on the pin, and the pin carried the whole
+   clock network. The loop harness drove CLK from an ideal pulse through
+   50 ohm, which overpowered the latch on every edge, and the benches that
+   copy the top level name the pin and the buffer's output apart, so no
+   bench showed it. With the harness's clock taken through a kit
+   sg13g2_buf_1 whose input has 200 ps edges, the start-up bench on the top
+   level before the mend saw no clock edge in 22 us at tt, slow and fast.
+   The pin swung 0.06, 0.05 and 0.09 V, the code stayed at 0 and the load
+   sink pulled VOUT below ground (``signoff sim signoff/gaubrel.toml
+   startup``, extracted array). The buffer's output is now ``clk_buffered``,
+   and tests/test_netlists.py fails any two nets of a circuit that differ
+   only by case. After the mend the same bench at tt settled in 5.93 us.
+
+Start-up record that never settles
+   In those runs the deck's last check resumed an analysis that had already
+   reached its end, which ngspice takes as a new run. The record's vectors
+   were lost ("vector done is not available"), so the rows read "not
+   measured" where they should have read missed. The start-up and step
+   decks now resume only while a check remains, so a record that never
+   settles is written and judged as it stands.
+
 Settled regulation bench
 ------------------------
 
