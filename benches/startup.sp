@@ -18,9 +18,9 @@ ILOAD vout 0 {iload_startup}
 .control
 
 * The record stops early once VOUT has stayed inside the window with the code
-* unchanged for the last 2 us (100 cycles), checked every 0.5 us from 5.5 us on,
+* unchanged for the last 2 us (100 cycles), checked every 0.1 us from 5 us on,
 * because the whole 22 us costs about 40 CPU minutes.
-let tnext = 5.5u
+let tnext = 5u
 stop when time > $&tnext
 run
 let done = 0
@@ -39,7 +39,7 @@ while done = 0
   if held_vmax < held_high & held_vmin > held_low & held_cmax - held_cmin < 0.5
     let done = 1
   else
-    let tnext = tnext + 0.5u
+    let tnext = tnext + 0.1u
     delete all
     if tnext < 22u
       stop when time > $&tnext

@@ -20,7 +20,7 @@ ILOAD vout 0 pwl(0 {ilight} {tstep} {ilight} {tstep + 100n} {iheavy})
 .control
 
 * The record stops once VOUT has stayed inside the window with the code
-* unchanged for the last 50 cycles, checked every 0.5 us from 2 us after the
+* unchanged for the last 50 cycles, checked every 0.1 us from 2 us after the
 * step, and otherwise runs its full 10 us.
 let tnext = 3.5u
 stop when time > $&tnext
@@ -41,7 +41,7 @@ while done = 0
   if held_vmax < held_high & held_vmin > held_low & held_cmax - held_cmin < 0.5
     let done = 1
   else
-    let tnext = tnext + 0.5u
+    let tnext = tnext + 0.1u
     delete all
     if tnext < 10u
       stop when time > $&tnext
