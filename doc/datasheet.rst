@@ -21,7 +21,7 @@ carry estimated wire loads, and so do the lines from the phase generators to
 the array, while the counter's input pins carry the routed counter's pin
 loads. "Model" means the real-number SystemVerilog model in Icarus, whose
 figures come from block benches run at the same corner. Unless stated
-otherwise the run is the sign-off run of commit cceaae4 (``signoff run
+otherwise the run is the sign-off run of commit b59eb7f (``signoff run
 signoff/gaubrel.toml`` from ``.ci/run`` on a clean clone), in which every row
 of the specification was met.
 
@@ -58,7 +58,7 @@ Pins
    * - CLK
      - input
      - VDD
-     - 50 MHz clock
+     - 50 MHz clock, drives one sg13g2_buf_4 input
    * - RESET_N
      - input
      - VDD
@@ -111,7 +111,7 @@ Operating conditions
      - 5
      -
      - nF
-   * - Clock frequency, 200 ps edges
+   * - Clock frequency, CLK from a sg13g2_buf_1
      -
      - 50
      -
@@ -130,7 +130,9 @@ typ is the worst value at tt. The regulation rows are judged over the last 50
 held cycles of the bench's last run, with the output capacitor's charge
 fast-forwarded to the held code's own equilibrium. The efficiency and
 quiescent figures count both rails and include the counter's current from its
-simulated activity and the kit's Liberty energies.
+simulated activity and the kit's Liberty energies. They carry the clock
+buffer's whole current from VDD, with CLK driven by a kit sg13g2_buf_1 on a
+rail outside the macro.
 
 .. include:: tables/electrical.rst
 
@@ -164,10 +166,10 @@ tt, 0.30 mV at slow and 0.37 mV at fast for either comparator. Every
 regulation point prints its margin to each trip point in units of σ, taken
 to trip points that lie up to 0.5 mV inside the comparator's own. In the
 sign-off run the nominal points hold 3.2 to 51 σ from the nearer trip point
-but one. At fast, VIN 0.7 V, 0.2 mA code 17 holds 0.16 mV (0.83 σ) inside the
+but one. At fast, VIN 0.7 V, 0.2 mA code 17 holds 0.16 mV (0.81 σ) inside the
 high trip point, where noise trips the comparator about every 100 ns, so in
 silicon that point will count one step down and hold the code below. Three
-of the twenty mismatch samples at tt, 1 mA hold 2.4 to 3.4 σ. A trip counts
+of the twenty mismatch samples at tt, 1 mA hold 2.5 to 3.8 σ. A trip counts
 one step towards the window's centre. A transient with noise sources of that
 σ at the comparator inputs (``make noise-trip``, extracted array, run before
 the compact array) shows this at tt, VIN 0.7 V, 1 mA: code 92, 0.2 mV inside
@@ -205,7 +207,7 @@ undershoot agrees with the transistors' within 2.6 mV at every corner (0.88 mV a
    :alt: load step on the extracted loop and the model at tt, slow and fast
 
 The transistor traces stop once VOUT has stayed 3 mV above its lowest point
-for 0.2 µs, 1.4 to 1.6 µs into the record, while the model's run on to 2.5 µs.
+for 0.2 µs, 1.4 to 1.65 µs into the record, while the model's run on to 2.5 µs.
 
 A settled state before the step may lie anywhere in the window, which moves the
 undershoot by up to 20 mV. The step bench starts at VREF.
@@ -282,7 +284,7 @@ isolated p-well tied to VOUT. The three large segments fill whole rows, and
 the four small ones share the two centre rows, whose line bands meet because
 the lower row is turned over. Every segment but the single unit is its own
 image through the array's centre. The array covers 146.6 by 292.2 µm (42,835
-µm², ``signoff run signoff/sc_array.toml`` in the sign-off run of cceaae4),
+µm², ``signoff run signoff/sc_array.toml`` in the sign-off run of b59eb7f),
 clean in KLayout's DRC and
 matched to its schematic in netgen. Its 28 gate lines carry 2.43 pF of wiring,
 43% of the first drawn array's 5.70 pF (``make array-wiring``,

@@ -33,9 +33,11 @@ merged and all 710 capacitors kept (`make array-extracted`), and the other block
 are schematics. Corners are those of the specification: tt (27 °C, VDD 1.2 V, VIN
 0.75 V), slow (ss, 0 °C, VDD 1.08 V, MIM bcs, VIN 0.7 V) and fast (ff, 70 °C, VDD
 1.32 V, MIM wcs, VIN 0.8 V). Regulation rows sweep VIN over 0.7 and 0.8 V and the
-load over 0.2 and 1 mA.
+load over 0.2 and 1 mA. CLK is driven by a kit sg13g2_buf_1 on a rail of its
+own, so the quiescent and efficiency figures carry the whole current of the
+macro's clock buffer from VDD and none of the driver's.
 
-Every figure in this section comes from the sign-off run of commit cceaae4,
+Every figure in this section comes from the sign-off run of commit b59eb7f,
 started by `.ci/run` on a clean clone with an empty HOME on an eight-core
 machine, unless a row names another run. That run met every row of the
 specification with the quiescent stretch row missed, caught all four planted
@@ -47,18 +49,18 @@ and are simulated from their schematics.
 
 | Figure | Limit | Value (worst over the run) | Point | Source |
 |---|---|---|---|---|
-| Error over the held cycles (error_mv) | ≤ 30 mV | 19.17 mV | fast, VIN 0.8 V, 1 mA | extracted array |
-| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 18.95 mV | tt, VIN 0.8 V, 1 mA, sample 5 | extracted array |
-| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 18.96 mV | fast, VIN 0.7 V, 0.2 mA | extracted array |
+| Error over the held cycles (error_mv) | ≤ 30 mV | 19.14 mV | fast, VIN 0.8 V, 1 mA | extracted array |
+| Error of the mismatch samples (error_mismatch) | ≤ 30 mV | 18.99 mV | tt, VIN 0.8 V, 1 mA, sample 2 | extracted array |
+| Held code's equilibrium (equilibrium_mv, own row) | ≤ 20 mV | 18.97 mV | fast, VIN 0.7 V, 0.2 mA | extracted array |
 | Code change over the held cycles (code_span) | 0 | 0 at every point | | extracted array |
-| Ripple (ripple_mv) | ≤ 5 mV | 1.53 mV | fast, VIN 0.8 V, 1 mA | extracted array |
-| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 87.85 % (88.04 % at slow, VIN 0.7 V) | fast, VIN 0.7 V | extracted array |
-| Quiescent current (iq_ua) | ≤ 80 µA | 45.71 µA | tt, VIN 0.8 V, 0.2 mA | extracted array |
-| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 42.09 mV (37.96 at tt, 36.45 at fast) | slow | extracted array |
-| Back in the window (recovery_us) | ≤ 3 µs | 1.26 µs (1.05 at tt, 0.92 at fast) | slow | extracted array |
-| Settled after the step (settle_us) | ≤ 8 µs | 1.81 µs (1.09 at tt, 0.95 at fast) | slow | extracted array |
+| Ripple (ripple_mv) | ≤ 5 mV | 1.54 mV | fast, VIN 0.8 V, 1 mA | extracted array |
+| Efficiency at 1 mA (eff_pct) | ≥ 85 % | 87.96 % (88.07 % at slow, VIN 0.7 V) | fast, VIN 0.7 V | extracted array |
+| Quiescent current (iq_ua) | ≤ 80 µA | 45.00 µA | tt, VIN 0.8 V, 0.2 mA | extracted array |
+| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 42.16 mV (37.98 at tt, 36.48 at fast) | slow | extracted array |
+| Back in the window (recovery_us) | ≤ 3 µs | 1.27 µs (1.05 at tt, 0.92 at fast) | slow | extracted array |
+| Settled after the step (settle_us) | ≤ 8 µs | 1.79 µs (1.09 at tt, 0.95 at fast) | slow | extracted array |
 | Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.93 µs at tt, 3.22 µs at slow, 5.09 µs at fast | | extracted array |
-| Model against transistors, step undershoot (undershoot_delta_mv) | ≤ 15 mV | 3.28 mV (0.26 at tt, 0.83 at fast) | slow | model and extracted array |
+| Model against transistors, step undershoot (undershoot_delta_mv) | ≤ 15 mV | 3.35 mV (0.23 at tt, 0.85 at fast) | slow | model and extracted array |
 | Model's settled error over 0.2 to 1 mA (model_error, own row) | ≤ 30 mV | 20.26 mV (19.30 at tt, 18.91 at slow) | fast | model |
 | Clock gate output while gated off (gate_glitch, own row) | ≤ 0.2 V | 0.020 V | tt | schematic |
 | Counter bench failures (logic.failures) | 0 | 0 | | RTL in the model, Icarus |
@@ -74,17 +76,17 @@ runs it took, and the smaller noise margin in units of the comparator's sigma.
 | Point | Trip points | Error | Equilibrium | Ripple | Efficiency | Quiescent | Code, restarts, runs | Noise margin, sigma |
 |---|---|---|---|---|---|---|---|---|
 | tt, VIN 0.7 V, 0.2 mA | −20.13 / +19.63 mV | 10.20 mV | 10.12 mV | 0.23 mV |  |  | 18, 0, 1 | 29.0 |
-| tt, VIN 0.8 V, 0.2 mA | −20.13 / +19.63 mV | 4.11 mV | 3.91 mV | 0.27 mV |  | 45.7 µA | 12, 0, 1 | 47.9 |
-| tt, VIN 0.7 V, 1 mA | −20.13 / +19.63 mV | 18.13 mV | 17.82 mV | 1.36 mV | 88.5 % |  | 94, 0, 1 | 6.7 |
-| tt, VIN 0.8 V, 1 mA | −20.13 / +19.63 mV | 18.92 mV | 18.51 mV | 1.41 mV | 90.5 % |  | 63, 0, 1 | 5.0 |
-| slow, VIN 0.7 V, 0.2 mA | −19.63 / +19.63 mV | 6.31 mV | 6.45 mV | 0.17 mV |  |  | 22, 0, 1 | 43.3 |
-| slow, VIN 0.8 V, 0.2 mA | −19.63 / +19.63 mV | 6.48 mV | 6.62 mV | 0.14 mV |  |  | 15, 0, 1 | 42.7 |
-| slow, VIN 0.7 V, 1 mA | −19.63 / +19.63 mV | 5.40 mV | 5.36 mV | 1.20 mV | 88.0 % |  | 111, 0, 1 | 46.6 |
-| slow, VIN 0.8 V, 1 mA | −19.63 / +19.63 mV | 4.16 mV | 4.17 mV | 1.00 mV | 90.6 % |  | 74, 0, 1 | 50.7 |
-| fast, VIN 0.7 V, 0.2 mA | −20.63 / +19.13 mV | 19.09 mV | 18.96 mV | 0.28 mV |  |  | 17, 0, 1 | 0.8 |
-| fast, VIN 0.8 V, 0.2 mA | −20.63 / +19.13 mV | 11.39 mV | 11.27 mV | 0.29 mV |  |  | 11, 0, 1 | 21.8 |
-| fast, VIN 0.7 V, 1 mA | −20.63 / +19.13 mV | 18.64 mV | 18.16 mV | 1.46 mV | 87.8 % |  | 85, 0, 1 | 4.3 |
-| fast, VIN 0.8 V, 1 mA | −20.63 / +19.13 mV | 19.17 mV | 18.65 mV | 1.53 mV | 90.0 % |  | 57, 0, 1 | 3.2 |
+| tt, VIN 0.8 V, 0.2 mA | −20.13 / +19.63 mV | 4.10 mV | 3.91 mV | 0.27 mV |  | 45.0 µA | 12, 0, 1 | 47.9 |
+| tt, VIN 0.7 V, 1 mA | −20.13 / +19.63 mV | 18.11 mV | 17.82 mV | 1.37 mV | 88.6 % |  | 94, 0, 1 | 6.7 |
+| tt, VIN 0.8 V, 1 mA | −20.13 / +19.63 mV | 18.90 mV | 18.51 mV | 1.42 mV | 90.6 % |  | 63, 0, 1 | 5.0 |
+| slow, VIN 0.7 V, 0.2 mA | −19.63 / +19.63 mV | 6.29 mV | 6.42 mV | 0.16 mV |  |  | 22, 0, 1 | 43.4 |
+| slow, VIN 0.8 V, 0.2 mA | −19.63 / +19.63 mV | 6.47 mV | 6.60 mV | 0.14 mV |  |  | 15, 0, 1 | 42.8 |
+| slow, VIN 0.7 V, 1 mA | −19.63 / +19.63 mV | 5.37 mV | 5.32 mV | 1.24 mV | 88.1 % |  | 111, 0, 1 | 46.7 |
+| slow, VIN 0.8 V, 1 mA | −19.63 / +19.63 mV | 4.14 mV | 4.15 mV | 1.05 mV | 90.7 % |  | 74, 0, 1 | 50.7 |
+| fast, VIN 0.7 V, 0.2 mA | −20.63 / +19.13 mV | 19.08 mV | 18.97 mV | 0.28 mV |  |  | 17, 0, 1 | 0.8 |
+| fast, VIN 0.8 V, 0.2 mA | −20.63 / +19.13 mV | 11.39 mV | 11.26 mV | 0.30 mV |  |  | 11, 0, 1 | 21.8 |
+| fast, VIN 0.7 V, 1 mA | −20.63 / +19.13 mV | 18.63 mV | 18.16 mV | 1.48 mV | 88.0 % |  | 85, 0, 1 | 4.3 |
+| fast, VIN 0.8 V, 1 mA | −20.63 / +19.13 mV | 19.14 mV | 18.64 mV | 1.54 mV | 90.1 % |  | 57, 0, 1 | 3.2 |
 
 Mismatch samples of that run at tt (error_mismatch, five fixed-seed samples a
 point). Every sample settled with its equilibrium inside its own trip points,
@@ -93,36 +95,38 @@ all but one in its first run. The samples' trip points (low / high, mV) are
 
 | Point | Samples settled | Error, worst | Equilibrium, worst | Codes | Runs of the five | Noise margin, least, sigma |
 |---|---|---|---|---|---|---|
-| tt, VIN 0.7 V, 0.2 mA | 5 of 5 | 10.42 mV | 10.31 mV | 18 to 18 | 5 | 24.0 |
-| tt, VIN 0.8 V, 0.2 mA | 5 of 5 | 4.24 mV | 4.09 mV | 12 to 12 | 5 | 43.0 |
-| tt, VIN 0.7 V, 1 mA | 5 of 5 | 18.20 mV | 17.96 mV | 93 to 94 | 7 | 2.4 |
-| tt, VIN 0.8 V, 1 mA | 5 of 5 | 18.95 mV | 18.56 mV | 62 to 63 | 5 | 5.1 |
+| tt, VIN 0.7 V, 0.2 mA | 5 of 5 | 10.41 mV | 10.22 mV | 18 to 18 | 5 | 24.3 |
+| tt, VIN 0.8 V, 0.2 mA | 5 of 5 | 4.22 mV | 3.93 mV | 12 to 12 | 5 | 43.5 |
+| tt, VIN 0.7 V, 1 mA | 5 of 5 | 18.06 mV | 17.79 mV | 93 to 94 | 6 | 2.5 |
+| tt, VIN 0.8 V, 1 mA | 5 of 5 | 18.99 mV | 18.62 mV | 62 to 63 | 5 | 4.6 |
 
-Sample 5 at tt, VIN 0.7 V, 1 mA started at code 94, whose equilibrium the code
-bench put past its own high trip point, restarted once and held code 93 after
-three loop runs. Every other point, nominal and mismatch, settled in its first
-run (34 loop runs for 32 points), and the code bench gives the loop's
-equilibrium within 0.17 mV at all twelve nominal points (`make code-check`,
-results/code_bench.txt, extracted array). The trip points are the inner ends
-of the trip bench's 0.5 mV brackets, so they lie up to 0.5 mV inside the
-comparators' own.
+Sample 5 at tt, VIN 0.7 V, 1 mA started at code 95, whose equilibrium the code
+bench put 0.33 mV inside its own high trip point. ABOVE was set at two edges,
+the count fell to 93, and code 93 held in the second run. Every other point,
+nominal and mismatch, settled in its first run (33 loop runs for 32 points).
+The code bench gives the loop's equilibrium within 0.17 mV at all twelve
+nominal points of this run, as in the record of `make code-check`
+(results/code_bench.txt, extracted array, the circuits of cceaae4). The trip
+points are the inner ends of the trip bench's 0.5 mV brackets, so they lie up
+to 0.5 mV inside the comparators' own.
 
 The noise margins are an estimate, taken to those inner trip points, so they
 are short by up to 1.5 sigma. Every nominal point but one holds 3.2 to 51
 sigma from both trip points. At fast, VIN 0.7 V, 0.2 mA code 17 holds 0.16 mV
-(0.83 sigma) inside its high trip point, where noise trips the comparator
+(0.81 sigma) inside its high trip point, where noise trips the comparator
 about every 100 ns, so in silicon that point counts one step down and holds
-code 16, about 12 mV lower (one unit's current over the code's conductance) and still inside the window. Three mismatch samples
-at tt, VIN 0.7 V, 1 mA hold 2.4 to 3.4 sigma inside their high trip point.
+code 16, about 12 mV lower (one unit's current over the code's conductance)
+and still inside the window. Three mismatch samples at tt, VIN 0.7 V, 1 mA
+hold 2.5 to 3.8 sigma inside their high trip point.
 Each such trip counts one step down, to a code further inside, as the noise
 transient below shows at the nominal point.
 
-The quiescent current at tt is 45.71 µA (extracted array), which misses the 40 µA
+The quiescent current at tt is 45.00 µA (extracted array), which misses the 40 µA
 stretch row.
 Each comparator draws 8.2 µA at tt (`make comparator`, schematic), and the
 adaptive clock of the next stage gates them off between ticks.
 
-Efficiency at slow, VIN 0.7 V, 1 mA is 88.04 % (extracted array), with estimated wire loads on
+Efficiency at slow, VIN 0.7 V, 1 mA is 88.07 % (extracted array), with estimated wire loads on
 every schematic block (the phase generators, clock gates, the lines from the
 generators to the array and the counter's input pins, at 0.18 fF/µm from the
 kit's extraction rules). The compact array's 28 gate lines carry 2.43 pF
@@ -177,21 +181,21 @@ charge on the off-chip capacitor and leaves every decision to the circuit
 (doc/settled_bench.rst). Every point of a row is its own run in its own run
 folder, and points share nothing. A point runs these, in order:
 
-| Part | Deck | Simulated | CPU a point, run of cceaae4 |
+| Part | Deck | Simulated | CPU a point, run of b59eb7f |
 |---|---|---|---|
-| trip points | benches/trips.sp | 0.58 µs, both comparators on their own inputs | 9.0 to 24.2 s, mean 15.9 |
-| array fit | benches/model/array.sp | 0.37 µs, each segment alone at two VOUT levels | 13.0 to 15.6 s, mean 14.3 |
-| comparator noise | benches/blocks/comparator_noise.sp | .noise and a short transient | 6.6 to 7.5 s, mean 7.0 |
-| code | benches/array_code.sp | 0.2 µs, the predicted code at two VOUT levels | 13.5 to 68.0 s, mean 24.7 |
-| loop | benches/regulation.sp | 1.2 µs a run, 1.06 runs a point | 87 to 390 s, mean 123.1 |
+| trip points | benches/trips.sp | 0.58 µs, both comparators on their own inputs | 9.5 to 36.1 s, mean 18.0 |
+| array fit | benches/model/array.sp | 0.37 µs, each segment alone at two VOUT levels | 13.3 to 24.6 s, mean 17.8 |
+| comparator noise | benches/blocks/comparator_noise.sp | .noise and a short transient | 6.9 to 10.4 s, mean 8.0 |
+| code | benches/array_code.sp | 0.2 µs, the predicted code at two VOUT levels | 15.1 to 84.0 s, mean 30.1 |
+| loop | benches/regulation.sp | 1.2 µs a run, 1.03 runs a point | 128 to 464 s, mean 177.3 |
 
 The trip bench stopped on a time step too small at all eight slow and fast
 nominal points and at eight mismatch samples, and ran again at a relative
 tolerance of 1e-4. The code bench runs at trtol=1 and costs most at fast,
 where the flips are fastest, and where the first prediction was off by a code
-and a second code was measured. The longest loop figure is the mismatch sample
-that took three runs. A point took 140 to 443 CPU s, 5,922 s for the 32
-points.
+and a second and third code were measured. The longest loop figure is the
+mismatch sample that took two runs. A point took 178 to 524 CPU s, 8,041 s
+for the 32 points.
 
 `make regulation-frozen` runs the fast point on a copy with the counter's
 outputs frozen at PRESET (tests/cases/frozen_counter.patch), where every row
@@ -201,7 +205,7 @@ trip points came from the short bench).
 The start-up bench's hold check covers the 2 µs (100 cycles) before its early
 stop, not the whole record after the window is reached. The step bench stops
 once VOUT has stayed in the window with the code held for 50 cycles, checked
-every 0.5 µs from 2 µs after the step. A settled state before the step may lie
+every 0.1 µs from 2 µs after the step. A settled state before the step may lie
 anywhere in the window, which moves the undershoot by up to 20 mV, so the step
 bench starts at VREF.
 
@@ -263,7 +267,7 @@ worst settled error is held to 30 mV by a row of our own (model_error), so a
 comparator fault reruns the block benches and the model but not the loop.
 The datasheet's load-range and VREF plots come from it.
 
-Figures of the model benches in the sign-off run of cceaae4 (block benches on
+Figures of the model benches in the sign-off run of b59eb7f (block benches on
 the extracted array and schematic comparators, then the model):
 
 | Figure | tt | slow | fast |
@@ -274,8 +278,8 @@ the extracted array and schematic comparators, then the model):
 | Comparator trip offset, high / low, mV | −0.23 / −0.52 | +0.04 / −0.04 | −0.99 / −1.01 |
 | Control current, µA | 23.80 | 16.32 | 35.26 |
 | Segment loss, weight 1 / 64, µA | 4.45 / 65.91 | 3.81 / 56.62 | 5.23 / 75.60 |
-| Undershoot, transistors / model, mV | 38.03 / 38.29 | 43.30 / 40.01 | 36.17 / 35.34 |
-| undershoot_delta_mv (model_agreement, ≤ 15 mV) | 0.26 | 3.28 | 0.83 |
+| Undershoot, transistors / model, mV | 38.06 / 38.29 | 43.36 / 40.01 | 36.20 / 35.34 |
+| undershoot_delta_mv (model_agreement, ≤ 15 mV) | 0.23 | 3.35 | 0.85 |
 | Model's settled error, worst (model_error, ≤ 30 mV) | 19.30 | 18.91 | 20.26 |
 | Model's efficiency at 1 mA, worst, % | 87.52 | 88.53 | 86.97 |
 | Model's quiescent current, 0.2 mA, VIN 0.8 V, µA | 48.02 | 40.98 | 65.54 |
@@ -286,7 +290,7 @@ The offset current at slow is negative: the straight line through the two VOUT
 levels holds between 0.48 and 0.52 V, and the step's dip to 0.46 V and the
 0.55 V VREF steps extrapolate it. The segment loss is taken at the corner's own
 VIN, so the model's efficiency at fast and VIN 0.7 V (86.97 %) reads below the
-transistors' 87.85 % at that point, and it is not a row. At tt the model's code
+transistors' 87.96 % at that point, and it is not a row. At tt the model's code
 after the load step follows the transistors' cycle for cycle.
 
 ### Counter logic and flow
@@ -308,7 +312,7 @@ idle cycle toggles one inverter, the two flag samplers and the clock gate
 
 | Figure | Value | Source, run |
 |---|---|---|
-| Logic bench failures, 11 scenarios | 0 | RTL in the model, Icarus, sign-off run of cceaae4 |
+| Logic bench failures, 11 scenarios | 0 | RTL in the model, Icarus, sign-off run of b59eb7f |
 | Unknown outputs after reset | 0 | RTL, Icarus, same run |
 | Setup slack, slow library (1.08 V, 125 °C) | 2.66 ns | routed counter, OpenSTA in the flow, same run |
 | Hold slack, fast library (1.32 V, −40 °C) | 0.11 ns | same |
@@ -337,7 +341,7 @@ must turn a passing row into a failing one.
 | counter_clamp_dropped | CODE = N + K without its clamp at 127 | logic_bench (1609 failed checks, RTL in the model, Icarus) | gaubrel |
 
 Every figure of this table is from the fault runs of the sign-off run of
-cceaae4, in which all four faults were caught.
+b59eb7f, in which all four faults were caught.
 
 A slip in the phase generator's non-overlap sense was tried first as the
 second circuit fault, in three forms: each NAND sensing the other side's
@@ -399,7 +403,7 @@ The datasheet, doc/datasheet.rst, gives the macro's pins, operating conditions,
 electrical table over the corners and its plots. `make datasheet
 DATASHEET_SPEC=... DATASHEET_RUN=...` writes its tables (doc/tables) and plots
 (doc/plots) from the output of a whole sign-off run of signoff/gaubrel.toml;
-those committed come from the run of cceaae4.
+those committed come from the run of b59eb7f.
 
 ## Getting started
 
@@ -427,43 +431,49 @@ layout-wells array-extracted`), and then runs `signoff run` whole on
 
 ## Simulation time
 
-The loop has 386 PSP instances with the merged extracted array and the counter
-in Verilator. The budget for the whole of `.ci/run` on a clean clone, set-up and
-tests included, is 30 minutes on eight cores and 200 CPU minutes, so that a
-two-core machine still lands within CI's 120 minutes.
+The loop has 390 PSP instances with the merged extracted array and the clock
+buffer on CLK, and the counter in Verilator. The budget for the whole of
+`.ci/run` on a clean clone, set-up and tests included, is 30 minutes on eight
+cores and 200 CPU minutes, so that a two-core machine still lands within CI's
+120 minutes.
 
-The sign-off run of commit cceaae4 (`.ci/run` on a clean clone with an empty
-HOME, eight cores) took 29 minutes 32 seconds of wall time and 184.1 CPU
-minutes (10,999 s user and 49 s system, `/usr/bin/time`), within both
-budgets. The CI run of 2a1340d, on the first drawn array, took 33 minutes
-56 seconds and 213.1 CPU minutes. Most of the saving is in the regulation
-points (98.7 against 115 CPU minutes in the run of bae54f7): one loop run on
-the compact array's extraction costs 139.0 CPU s against 144.4 s on the first
-array's (tt, VIN 0.7 V, 1 mA, the same schematic blocks with their wire
-loads, one run each), and the compact extraction holds 710 capacitors against
-802. Of the wall time, set-up, tests, layout and the sc_array configuration
-took about 2 minutes, the gaubrel rows 1,485 s and its faults 200 s. signoff
-starts the benches in the order of the specification's rows (start-up,
-regulation, step, model, then our own rows), so the step runs begin only as
-the regulation points run out.
+The sign-off run of commit b59eb7f (`.ci/run` on a clean clone with an empty
+HOME, eight cores) took 38 minutes 35 seconds of wall time and 250.9 CPU
+minutes (14,978 s user and 76 s system, `/usr/bin/time`), over both budgets
+(ci_time_budget in signoff/pending). The run of cceaae4, on another machine,
+took 29 minutes 32 seconds and 184.1 CPU minutes. On this machine the short
+benches of the regulation points, unchanged since, took 13 to 24% more CPU.
+The loop runs also cost more in the circuit itself. With CLK driven by a kit
+sg13g2_buf_1 and the buf_4 driving the clock network alone, a loop run takes
+28,843 time points against 26,194 before (tt, VIN 0.7 V, 1 mA, one run each
+side by side on this machine, 220.1 against 204.6 CPU s). The mended top
+level clocked from 50 Ω, without the buf_1, takes 27,366. The compact array's
+extraction made one loop run 3.7% cheaper than the first array's (139.0
+against 144.4 CPU s, tt, VIN 0.7 V, 1 mA, one run each on the machine of
+cceaae4), and it holds 710 capacitors against 802. Of the wall time, set-up,
+tests, layout and the sc_array configuration took about 2 minutes, the
+gaubrel rows 1,964 s and its faults 251 s. signoff starts the benches in the
+order of the specification's rows (start-up, regulation, step, model, then our
+own rows), so the step runs begin only as the regulation points run out.
 
-| Bench | Runs in the sign-off | Simulated per run | CPU, run of cceaae4 | CPU, run of bae54f7 |
+| Bench | Runs in the sign-off | Simulated per run | CPU, run of b59eb7f | CPU, run of cceaae4 |
 |---|---|---|---|---|
-| regulation | 32 points (12 nominal, 20 mismatch samples), each with its own trip, array, noise and code benches and 1.06 loop runs of 1.2 µs | as in Settled regulation | 5,922 s (99 min), the points' own cpu_s: trip benches 509 s, array 458 s, noise 225 s, code 789 s, loop 3,940 s | 6,902 s (115 min) |
-| startup | 3 | 8 µs at tt, 5.5 µs at slow, 6.5 µs at fast | 1,026, 745 and 842 s (44 min) | 1,110, 963 and 813 s (48 min) |
-| step | 3 | 3.5 to 4.5 µs, stopped once held | 392, 454 and 333 s (20 min) | 487, 632 and 425 s (26 min) |
-| model | 3 | block benches, then 1.4 to 1.6 µs of loop, stopped once the undershoot is past, and the model | 53 to 61 s of block benches and 125 to 162 s of transistor step a corner (9 min) | 67 to 72 s and 173 to 227 s (12 min) |
-| model_range | 3 | block benches, 36 settled model runs and 3 VREF steps in Icarus | about 90 s a corner | 110 to 123 s a corner |
-| faults | 3 in gaubrel, 1 in sc_array | model_range, clock_gate and logic again | 200 s and 5 s of checks (wall) | 265 s and 6 s |
+| regulation | 32 points (12 nominal, 20 mismatch samples), each with its own trip, array, noise and code benches and 1.03 loop runs of 1.2 µs | as in Settled regulation | 8,041 s (134 min), the points' own cpu_s: trip benches 577 s, array 569 s, noise 255 s, code 964 s, loop 5,673 s | 5,922 s (99 min), trip benches 509 s, array 458 s, noise 225 s, code 789 s, loop 3,940 s |
+| startup | 3 | 8.1 µs at tt, 5.4 µs at slow, 7.2 µs at fast | 1,244, 901 and 983 s (52 min) | 1,026, 745 and 842 s (44 min) |
+| step | 3 | 3.7 µs at tt, 4.4 µs at slow, 3.5 µs at fast, stopped once held | 591, 690 and 484 s (29 min) | 392, 454 and 333 s (20 min) |
+| model | 3 | block benches, then 1.40 to 1.65 µs of loop, stopped once the undershoot is past, and the model | 64 to 69 s of block benches and 208 to 261 s of transistor step a corner (15 min) | 53 to 61 s and 125 to 162 s (9 min) |
+| model_range | 3 | block benches, 36 settled model runs and 3 VREF steps in Icarus | 116 to 126 s a corner (wall) | about 90 s a corner |
+| faults | 3 in gaubrel, 1 in sc_array | model_range, clock_gate and logic again | 251 s and 5 s of checks (wall) | 200 s and 5 s |
 
 The start-up, step and model figures are the wall time of single-threaded runs
 on a loaded machine, close to their CPU time. The flow, logic and clock-gate
-benches were not timed apart in this run (98 s, 1 s and 3 to 4 s a corner in
-the run of bae54f7). Levers measured and kept:
+benches took 110 s, 2 s and 3 s a corner (wall, from the run folders' file
+times). Levers measured and kept:
 
 | Lever | Measured | Where |
 |---|---|---|
 | compact array's extraction | 3.7% less CPU a loop run | this section, above |
+| start-up and step records checked every 0.1 µs in place of 0.5 µs | 1.2 µs less record over the six runs of b59eb7f than checks every 0.5 µs give, about 3 CPU minutes at their CPU per µs | this section, the simulated lengths above |
 | code bench mended, so every point settles in its first loop run | 1.28 to 1.06 loop runs a point | results/code_bench.txt |
 | code bench runs its transient once, not twice | about half its CPU | doc/failures.rst, "Code bench simulated twice" |
 | trip points of both comparators in one run of 0.58 µs | 9 to 24 CPU s a point against 27 s a sample for two ramps | doc/settled_bench.rst |
@@ -473,9 +483,8 @@ the run of bae54f7). Levers measured and kept:
 The code bench's trtol=1, which it needs to match the loop, costs back part of
 what its single transient saves. KLU with `xtrtol=2` on the loop decks, 1.4
 times faster, moved IVDD by 0.99% at slow, 0.2 mA and is not used
-(results/sim_settings.txt). The run lands 28 seconds inside the wall budget,
-so a slower machine may miss it. A machine with two cores takes about four
-times as long as this one.
+(results/sim_settings.txt). A machine with two cores takes about four times
+as long as this one, which at this machine's speed is over CI's 120 minutes.
 
 ## Pins
 
