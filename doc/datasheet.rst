@@ -143,12 +143,13 @@ stretch row for quiescent current (40 µA) is missed.
 Settled error
 ~~~~~~~~~~~~~
 
-The loop stops at the first code whose equilibrium lies inside the window, so
-the settled error is set by the window and not by the loop gain. The worst case
-is the window half-width plus the comparator offset plus half the ripple,
-20 + 3σ + 1 mV. With the offset σ of 1.67 mV at the fast corner (30 fixed
-seeds, schematic, ``make comparator``) that is 26 mV, within the 30 mV of the
-specification. The fast-corner yield run (``make yield-above`` and ``make
+The loop holds a code whose equilibrium lies inside the window, so the settled
+error is set by the window and not by the loop gain. Which code it holds
+depends on the approach, so a point can settle anywhere in the window. The
+worst case is the window half-width plus the comparator offset plus half the
+ripple, 20 + 3σ + 1 mV. With the offset σ of 1.67 mV at the fast corner (30
+fixed seeds, schematic, ``make comparator``) that is 26 mV, within the 30 mV of
+the specification. The fast-corner yield run (``make yield-above`` and ``make
 yield-below``, 20 fixed-seed samples and the nominal run at VIN 0.8 V and
 0.2 mA, the first drawn array's extraction with the circuits of commit
 b1ebc2e) settled every run at code 10, the only code inside the window
@@ -200,8 +201,8 @@ Load step
 
 For a step from 0.2 to 0.8 mA with a 100 ns edge, the transistor loop and the
 model start from the technique's own code with VOUT at VREF. The model's
-undershoot agrees with the transistors' within 2.6 mV at every corner (0.88 mV at tt, 2.54 at slow, 0.58 at fast)
-(row model_agreement, at most 15 mV).
+undershoot agrees with the transistors' within 3.4 mV at every corner (0.23 mV
+at tt, 3.35 at slow, 0.85 at fast, row model_agreement, at most 15 mV).
 
 .. image:: plots/load_step.png
    :alt: load step on the extracted loop and the model at tt, slow and fast
@@ -209,16 +210,20 @@ undershoot agrees with the transistors' within 2.6 mV at every corner (0.88 mV a
 The transistor traces stop once VOUT has stayed 3 mV above its lowest point
 for 0.2 µs, 1.4 to 1.65 µs into the record, while the model's run on to 2.5 µs.
 
-A settled state before the step may lie anywhere in the window, which moves the
-undershoot by up to 20 mV. The step bench starts at VREF.
+The load-step figures are for a start at VREF with the technique's own code.
+A state held before the step may lie anywhere in the window, which moves the
+undershoot by up to 20 mV. From a code held near the window's top, VOUT can
+cross the lower trip point again after its first return while the code climbs
+one count at a time, so it settles later than these figures.
 
 Start-up
 --------
 
 From reset with PRESET 0 and VOUT at 0 V at 1 mA, the code counts up by one
-each cycle with its kick and VOUT enters the window within 5.5 µs (5.51 at tt, 3.31 at slow, 4.35 at fast). The
-bench's current sink pulls VOUT below ground until the array delivers 1 mA,
-which a real load does not.
+each cycle with its kick. VOUT is in the window with the code held 5.93 µs
+after the release at tt, 3.22 µs at slow and 5.09 µs at fast. The bench's
+current sink pulls VOUT below ground until the array delivers 1 mA, which a
+real load does not.
 
 .. image:: plots/startup.png
    :alt: start-up at 1 mA on the extracted loop at tt, slow and fast

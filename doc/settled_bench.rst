@@ -62,16 +62,17 @@ First run
 
 From the technique's own code the bench steps towards the window, by the
 segments' sum, to the first code whose equilibrium lies inside the trip
-points, because the loop holds the first such code that it meets. That code
-is then measured on the code bench, which corrects the segments' sum, and the
-first run starts at that code with VOUT at its equilibrium. It lasts 1.2 µs.
+points, because a loop that approaches one count at a time holds the first
+such code that it meets. That code is then measured on the code bench, which
+corrects the segments' sum, and the first run starts at that code with VOUT at
+its equilibrium. It lasts 1.2 µs.
 
 The code bench lets VOUT run free on the 5 nF with the load sink in each of
 its windows, because in the loop the switches open at the bottom of VOUT's
 sawtooth, and it runs at trtol=1 as the loop decks do (ngspice takes that
 setting whenever XSPICE devices are present). ``make code-check`` records its
 equilibrium against the loop's first run at the twelve nominal points
-(results/code_bench.txt), within 0.15 mV.
+(results/code_bench.txt), within 0.17 mV.
 
 Acceptance
 ----------

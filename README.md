@@ -56,9 +56,9 @@ and are simulated from their schematics.
 | Ripple (ripple_mv) | ≤ 5 mV | 1.54 mV | fast, VIN 0.8 V, 1 mA | extracted array |
 | Efficiency at 1 mA (eff_pct) | ≥ 85 % | 87.96 % (88.07 % at slow, VIN 0.7 V) | fast, VIN 0.7 V | extracted array |
 | Quiescent current (iq_ua) | ≤ 80 µA | 45.00 µA | tt, VIN 0.8 V, 0.2 mA | extracted array |
-| Undershoot, 0.2 to 0.8 mA step (undershoot_mv) | ≤ 100 mV | 42.16 mV (37.98 at tt, 36.48 at fast) | slow | extracted array |
-| Back in the window (recovery_us) | ≤ 3 µs | 1.27 µs (1.05 at tt, 0.92 at fast) | slow | extracted array |
-| Settled after the step (settle_us) | ≤ 8 µs | 1.79 µs (1.09 at tt, 0.95 at fast) | slow | extracted array |
+| Undershoot, 0.2 to 0.8 mA step from VREF (undershoot_mv) | ≤ 100 mV | 42.16 mV (37.98 at tt, 36.48 at fast) | slow | extracted array |
+| Back in the window after the step from VREF (recovery_us) | ≤ 3 µs | 1.27 µs (1.05 at tt, 0.92 at fast) | slow | extracted array |
+| Settled after the step from VREF (settle_us) | ≤ 8 µs | 1.79 µs (1.09 at tt, 0.95 at fast) | slow | extracted array |
 | Start-up to regulation at 1 mA (settle_us) | ≤ 20 µs | 5.93 µs at tt, 3.22 µs at slow, 5.09 µs at fast | | extracted array |
 | Model against transistors, step undershoot (undershoot_delta_mv) | ≤ 15 mV | 3.35 mV (0.23 at tt, 0.85 at fast) | slow | model and extracted array |
 | Model's settled error over 0.2 to 1 mA (model_error, own row) | ≤ 30 mV | 20.26 mV (19.30 at tt, 18.91 at slow) | fast | model |
@@ -72,6 +72,8 @@ Regulation points of that run: the sample's own trip points, the figures over
 the last 50 cycles of the last run, efficiency where its row applies (1 mA),
 the quiescent current at its one point, the held code with the restarts and
 runs it took, and the smaller noise margin in units of the comparator's sigma.
+Each point holds the code that the settled bench starts from. A cold start can
+hold another code at the same point, anywhere in the window.
 
 | Point | Trip points | Error | Equilibrium | Ripple | Efficiency | Quiescent | Code, restarts, runs | Noise margin, sigma |
 |---|---|---|---|---|---|---|---|---|
@@ -205,9 +207,12 @@ trip points came from the short bench).
 The start-up bench's hold check covers the 2 µs (100 cycles) before its early
 stop, not the whole record after the window is reached. The step bench stops
 once VOUT has stayed in the window with the code held for 50 cycles, checked
-every 0.1 µs from 2 µs after the step. A settled state before the step may lie
-anywhere in the window, which moves the undershoot by up to 20 mV, so the step
-bench starts at VREF.
+every 0.1 µs from 2 µs after the step. The step figures are for a start at
+VREF with the technique's own code. A state held before the step may lie
+anywhere in the window, which moves the undershoot by up to 20 mV. From a code
+held near the window's top, VOUT can cross the lower trip point again after its
+first return while the code climbs one count at a time, so it settles later
+than these figures.
 
 ### Comparator noise
 
