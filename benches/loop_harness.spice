@@ -17,7 +17,7 @@ RREFL refl_source refl 5k
 VTREE tree_source 0 {vdd}
 RTREE tree_source tree 0.5
 VEDGE edge 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
-XLEAF clk edge tree 0 sg13g2_buf_1
+XLEAF clk edge tree 0 sg13g2_buf_1  $ the weakest kit buffer, as a clock-tree leaf may be
 XROUTE clk 0 cparasitic c=9f  $ about 50 um of Metal2 from the buffer to the pin
 
 * reset and preset from 1 kohm

@@ -21,7 +21,7 @@ ILOAD vout 0 pwl(0 {ilight} {tstep} {ilight} {tstep + 100n} {iheavy})
 
 * The record stops once VOUT has stayed inside the window with the code
 * unchanged for the last 50 cycles, checked every 0.1 us from 2 us after the
-* step, and otherwise runs its full 10 us.
+* step, and otherwise ends at its last check, about 10 us.
 let tnext = 3.5u
 stop when time > $&tnext
 run

@@ -221,9 +221,9 @@ Start-up
 
 From reset with PRESET 0 and VOUT at 0 V at 1 mA, the code counts up by one
 each cycle with its kick. VOUT is in the window with the code held 5.93 µs
-after the release at tt, 3.22 µs at slow and 5.09 µs at fast. The bench's
-current sink pulls VOUT below ground until the array delivers 1 mA, which a
-real load does not.
+after the release at tt, 3.22 µs at slow and 5.09 µs at fast (extracted). The
+bench's current sink pulls VOUT below ground until the array delivers 1 mA,
+which a real load does not.
 
 .. image:: plots/startup.png
    :alt: start-up at 1 mA on the extracted loop at tt, slow and fast

@@ -456,9 +456,10 @@ landed circuits and their records.
        README: 35 min 33 s and 222.5 CPU minutes in the sign-off run of
        bae54f7, on a machine 7 to 13% slower than in that of 9f3883f. The
        sign-off run of cceaae4, on the compact array, took 29 min 32 s and
-       184.1 CPU minutes, within both budgets. That of b59eb7f, on a slower
-       machine and with CLK from a kit buffer, took 38 min 35 s and 250.9
-       CPU minutes, and ci_time_budget is open in signoff/pending.
+       184.1 CPU minutes, within both budgets. That of b59eb7f, with CLK
+       from a kit buffer and its unchanged short benches 13 to 24% dearer,
+       took 38 min 35 s and 250.9 CPU minutes, and ci_time_budget is open in
+       signoff/pending.
    * - AR-7
      - The dead-time row judged only the weight-64 phase generator, which
        has the most margin. At weight 1 the sensed path drives a fan-out of

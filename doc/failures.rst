@@ -128,8 +128,9 @@ Clock buffer on its own input
    50 ohm, which overpowered the latch on every edge, and the benches that
    copy the top level name the pin and the buffer's output apart, so no
    bench showed it. With the harness's clock taken through a kit
-   sg13g2_buf_1 whose input has 200 ps edges, the start-up bench on the top
-   level before the mend saw no clock edge in 22 us at tt, slow and fast.
+   sg13g2_buf_1 whose input has 200 ps edges (then through 50 ohm), the
+   start-up bench on the top level before the mend saw no clock edge in 22 us
+   at tt, slow and fast.
    The pin swung 0.06, 0.05 and 0.09 V, the code stayed at 0 and the load
    sink pulled VOUT below ground (``signoff sim signoff/gaubrel.toml
    startup``, extracted array). The buffer's output is now ``clk_buffered``,

@@ -172,7 +172,7 @@ extracted). On the first drawn array, before the wire loads, the same target
 gave a fall of 1.9 µA from code 63 to 64 at fast (one run, extracted). Moving a held
 code c onto 2c units at half the rate, or 4c at a quarter, as the adaptive
 clock will, shifts the held output by 0.1 to 1.8 mV at tt and fast and by up to
-2.6 mV at slow (design review, DR-26).
+2.6 mV at slow (`make segments`, extracted, design review DR-26).
 
 ![sc_array layout](doc/sc_array_layout.png)
 
@@ -445,19 +445,19 @@ cores and 200 CPU minutes, so that a two-core machine still lands within CI's
 The sign-off run of commit b59eb7f (`.ci/run` on a clean clone with an empty
 HOME, eight cores) took 38 minutes 35 seconds of wall time and 250.9 CPU
 minutes (14,978 s user and 76 s system, `/usr/bin/time`), over both budgets
-(ci_time_budget in signoff/pending). The run of cceaae4, on another machine,
-took 29 minutes 32 seconds and 184.1 CPU minutes. On this machine the short
-benches of the regulation points, unchanged since, took 13 to 24% more CPU.
+(ci_time_budget in signoff/pending). The run of cceaae4 took 29 minutes 32
+seconds and 184.1 CPU minutes. The short benches of the regulation points,
+unchanged since, took 13 to 24% more CPU in this run than in that one.
 The loop runs also cost more in the circuit itself. With CLK driven by a kit
 sg13g2_buf_1 and the buf_4 driving the clock network alone, a loop run takes
-28,843 time points against 26,194 before (tt, VIN 0.7 V, 1 mA, one run each
-side by side on this machine, 220.1 against 204.6 CPU s). The mended top
-level clocked from 50 Ω, without the buf_1, takes 27,366. The compact array's
-extraction made one loop run 3.7% cheaper than the first array's (139.0
-against 144.4 CPU s, tt, VIN 0.7 V, 1 mA, one run each on the machine of
-cceaae4), and it holds 710 capacitors against 802. Of the wall time, set-up,
-tests, layout and the sc_array configuration took about 2 minutes, the
-gaubrel rows 1,964 s and its faults 251 s. signoff starts the benches in the
+28,843 time points against 26,194 before (tt, VIN 0.7 V, 1 mA, extracted
+array, one run each side by side on the machine of this run, 220.1 against
+204.6 CPU s). The mended top level clocked from 50 Ω, without the buf_1,
+takes 27,366. The compact array's extraction made one loop run 3.7% cheaper
+than the first array's (139.0 against 144.4 CPU s, tt, VIN 0.7 V, 1 mA, one
+run each, extracted), and it holds 710 capacitors against 802. Of the wall
+time, set-up, tests, layout and the sc_array configuration took about 2
+minutes, the gaubrel rows 1,964 s and its faults 251 s. signoff starts the benches in the
 order of the specification's rows (start-up, regulation, step, model, then our
 own rows), so the step runs begin only as the regulation points run out.
 
@@ -489,7 +489,8 @@ The code bench's trtol=1, which it needs to match the loop, costs back part of
 what its single transient saves. KLU with `xtrtol=2` on the loop decks, 1.4
 times faster, moved IVDD by 0.99% at slow, 0.2 mA and is not used
 (results/sim_settings.txt). A machine with two cores takes about four times
-as long as this one, which at this machine's speed is over CI's 120 minutes.
+as long as this one, which at the speed of this run's machine is over CI's
+120 minutes.
 
 ## Pins
 
