@@ -136,7 +136,7 @@ against 5.70 pF on the first drawn array (`make array-wiring`, both
 extracted). On the first drawn array the same wire loads cost 10.2 µA there
 and took the efficiency from 86.31 to 85.56 % (one run each, extracted). At
 the control rail's crossings, ss at 0 °C and ff at 70 °C with MIM bcs and VDD
-1.32 V, the settled bench gives 87.30 and 86.77 % (`make
+1.32 V, the settled bench gives 87.37 and 86.92 % (`make
 crossings-regulation`, extracted).
 
 The drawn array alone is signed off by `signoff run signoff/sc_array.toml`
@@ -371,7 +371,7 @@ supply and VOUT of the unit benches through 0.5 Ω.
 | `make comparator` | comparator.txt | decision time, kickback and offset at tt, slow and fast with 30 fixed seeds (offset σ 1.06, 0.73 and 1.67 mV) |
 | `make comparator-noise` | comparator_noise.txt | decision noise from .noise (Comparator noise, above) |
 | `make crossings` | crossings.txt | every block's shortest bench at the crossings of the specification's ranges, all budgets met |
-| `make crossings-regulation` | crossings.txt | the settled regulation bench at VIN 0.7 V and 1 mA at ss, 0 °C and ff, 70 °C, both with cap bcs and VDD 1.32 V, extracted array (488 CPU s) |
+| `make crossings-regulation` | crossings.txt | the settled regulation bench at VIN 0.7 V and 1 mA at ss, 0 °C and ff, 70 °C, both with cap bcs and VDD 1.32 V, extracted array (674 CPU s) |
 | `make study` | loop_study.txt | the control-law study on difference equations |
 | `make approach` | approach_tt.txt | the 30 µs light-load approach on transistors |
 | `make sim-settings` | sim_settings.txt | the loop decks with KLU and with KLU and xtrtol=2 against the baseline, extracted array |
