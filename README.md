@@ -385,8 +385,9 @@ The records of `make array-transfer` and `make array-current` committed before
 the benches moved to real sources no longer matched the circuits. Rerun on the
 old benches, the circuits gave the figures of the new records within 1e-4, so
 the sources themselves moved the sizing figures by no more than that. Every
-trip point of the whole loop lies inside the trip bench's 0.5 mV bracket at
-tt, slow and fast.
+trip point of the whole loop lay inside the trip bench's 0.5 mV bracket at
+tt, slow and fast (`make trip-check`, results/trip_points.txt, the first drawn
+array's extraction and the circuits of ce0eb14, before the clock pin's mend).
 
 The fast-corner yield run (`make yield`, fast, VIN 0.8 V, 0.2 mA, 20 fixed-seed
 samples and the nominal run, approached from above and from below, one target
@@ -488,7 +489,7 @@ times). Levers measured and kept:
 The code bench's trtol=1, which it needs to match the loop, costs back part of
 what its single transient saves. KLU with `xtrtol=2` on the loop decks, 1.4
 times faster, moved IVDD by 0.99% at slow, 0.2 mA and is not used
-(results/sim_settings.txt). A machine with two cores takes about four times
+(results/sim_settings.txt, the first drawn array's extraction). A machine with two cores takes about four times
 as long as this one, which at the speed of this run's machine is over CI's
 120 minutes.
 
