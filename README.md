@@ -446,8 +446,10 @@ cores and 200 CPU minutes, so that a two-core machine still lands within CI's
 The sign-off run of commit b59eb7f (`.ci/run` on a clean clone with an empty
 HOME, eight cores) took 38 minutes 35 seconds of wall time and 250.9 CPU
 minutes (14,978 s user and 76 s system, `/usr/bin/time`), over both budgets
-(ci_time_budget in signoff/pending). The run of cceaae4 took 29 minutes 32
-seconds and 184.1 CPU minutes. The short benches of the regulation points,
+(ci_time_budget in signoff/pending). The CI run of a54ca5b, the same
+simulations with the same figures, took 44 minutes 40 seconds and 296.1 CPU
+minutes. The run of cceaae4 took 29 minutes 32 seconds and 184.1 CPU
+minutes. The short benches of the regulation points,
 unchanged since, took 13 to 24% more CPU in this run than in that one.
 The loop runs also cost more in the circuit itself. With CLK driven by a kit
 sg13g2_buf_1 and the buf_4 driving the clock network alone, a loop run takes
